@@ -1,0 +1,90 @@
+prbs7 at 100 Mb/s through the whole receiver, from a supply ramp
+.include ../spice/afe.spice
+.include ../spice/window_comparator.spice
+.include ../spice/selftest_seq.spice
+.include ../spice/receiver.spice
+.include prbs7.inc
+
+.param vtrim={vdd} t_ramp=1u
+
+* supply ramp, and the trim supply for the operating points of the search
+vdd vdd 0 dc {vtrim} pwl(0 0 {t_ramp} {vdd})
+iref vdd iref 10u
+
+* photodiode: 1 pF, and the prbs7 current source ipd of prbs7.inc
+cpd pd 0 1p
+
+* clock, 100 ps edges through 50 Ohm, first edges a few bits before the pattern
+vclk ck 0 dc 0 pulse(0 {vdd} {t_start - 20*t_bit + t_phase} 100p 100p {t_bit/2 - 100p} {t_bit})
+rclk ck clk 50
+
+* thresholds follow 0.37 of any supply change after trim
+vthm vm 0 {0.97 + 0.37*(vdd - vtrim)}
+vthh vh 0 {1.085 + 0.37*(vdd - vtrim)}
+rthm vm vthm 1k
+rthh vh vthh 1k
+
+* tester pins follow the supply: idle, out of reset once powered
+vst stp 0 0
+rst stp st 1k
+erst rstp 0 vdd 0 1
+rrst rstp rst_n 1k
+et0 t0 0 vdd 0 0
+et1 t1 0 vdd 0 0
+et2 t2 0 vdd 0 0
+et3 t3 0 vdd 0 0
+rt0 t0 trim0 1k
+rt1 t1 trim1 1k
+rt2 t2 trim2 1k
+rt3 t3 trim3 1k
+vsup sup 0 {vdd}
+vtstart tstart 0 {t_start}
+vtend tend 0 {t_end}
+rsup sup 0 1meg
+
+xdut pd out iref vthm vthh clk trim0 trim1 trim2 trim3 st rst_n data st_done st_pass vdd 0 receiver
+cout out 0 30f
+
+.control
+* trim search at the trim supply, dark
+let best = 0
+let best_error = 1e3
+let code = 0
+while code < 16
+  alter et0 gain=code - 2*floor(code/2)
+  alter et1 gain=floor(code/2) - 2*floor(code/4)
+  alter et2 gain=floor(code/4) - 2*floor(code/8)
+  alter et3 gain=floor(code/8)
+  op
+  let level_error = abs(v(out) - 0.9)
+  if level_error < best_error
+    let best_error = level_error
+    let best = code
+  end
+  let code = code + 1
+end
+let vcorner = v(sup)
+let t_first = v(tstart)
+let t_last = v(tend)
+set vcorner = $&vcorner
+set t_first = $&t_first
+set t_last = $&t_last
+let trim_code = best
+print trim_code
+alter et0 gain=best - 2*floor(best/2)
+alter et1 gain=floor(best/2) - 2*floor(best/4)
+alter et2 gain=floor(best/4) - 2*floor(best/8)
+alter et3 gain=floor(best/8)
+
+* the run
+save v(out) v(clk) v(data) v(xdut.xcomparator.xlatcha.ref) i(vdd) i(vclk) v(ck)
+tran 50p $t_last 0 200p
+meas tran supply_a avg i(vdd) from=$t_first to=$t_last
+let clock_power = -v(ck)*i(vclk)
+meas tran clock_w avg clock_power from=$t_first to=$t_last
+let power_mw = (-supply_a*$vcorner + clock_w)*1e3
+print power_mw
+set wr_singlescale
+set wr_vecnames
+wrdata prbs.txt v(out) v(clk) v(data) v(xdut.xcomparator.xlatcha.ref)
+.endc

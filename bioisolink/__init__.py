@@ -1,0 +1,1 @@
+"""Sizing tools of the BioIsoLink receiver."""
