@@ -1,0 +1,99 @@
+self-test of the whole receiver from the st pin, sequencer as kit-cell transistors
+.include ../spice/afe.spice
+.include ../spice/window_comparator.spice
+.include ../spice/selftest_seq.spice
+.include ../spice/receiver.spice
+
+.param vtrim={vdd} t_ramp=1u t_period=10n
+.param t_clock=2.5u
+.param t_release={t_clock + 50*t_period + t_period/2}
+.param t_start={t_release + 3*t_period}
+.param t_stop={t_start + 70*t_period}
+
+* supply ramp, and the trim supply for the operating points of the search
+vdd vdd 0 dc {vtrim} pwl(0 0 {t_ramp} {vdd})
+iref vdd iref 10u
+
+* dark photodiode
+cpd pd 0 1p
+
+* clock, 100 ps edges through 50 Ohm
+vclk ck 0 dc 0 pulse(0 {vdd} {t_clock} 100p 100p {t_period/2 - 100p} {t_period})
+rclk ck clk 50
+
+* thresholds
+vthm vm 0 0.97
+vthh vh 0 1.085
+rthm vm vthm 1k
+rthh vh vthh 1k
+
+* tester pins
+* Reset is released half a cycle away from a rising clock edge, after the supply and the bias filters
+* have settled. The supply is flat by then, so a step to {vdd} follows it. st also changes mid-cycle.
+vrst rstp 0 dc 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd})
+rrst rstp rst_n 1k
+vst stp 0 dc 0 pwl(0 0 {t_start} 0 {t_start + 100p} {vdd})
+rst stp st 1k
+et0 t0 0 vdd 0 0
+et1 t1 0 vdd 0 0
+et2 t2 0 vdd 0 0
+et3 t3 0 vdd 0 0
+rt0 t0 trim0 1k
+rt1 t1 trim1 1k
+rt2 t2 trim2 1k
+rt3 t3 trim3 1k
+
+* timing and supply for .control
+vsup sup 0 {vdd}
+vtstop tstop 0 {t_stop}
+rsup sup 0 1meg
+
+xdut pd out iref vthm vthh clk trim0 trim1 trim2 trim3 st rst_n data st_done st_pass vdd 0 receiver
+cout out 0 30f
+
+.control
+* trim search at the trim supply, dark and in reset
+let best = 0
+let best_error = 1e3
+let code = 0
+while code < 16
+  alter et0 gain=code - 2*floor(code/2)
+  alter et1 gain=floor(code/2) - 2*floor(code/4)
+  alter et2 gain=floor(code/4) - 2*floor(code/8)
+  alter et3 gain=floor(code/8)
+  op
+  let level_error = abs(v(out) - 0.9)
+  if level_error < best_error
+    let best_error = level_error
+    let best = code
+  end
+  let code = code + 1
+end
+let half = v(sup)/2
+let t_last = v(tstop)
+let t_end = t_last - 1n
+set half = $&half
+set t_last = $&t_last
+set t_end = $&t_end
+let trim_code = best
+print trim_code
+alter et0 gain=best - 2*floor(best/2)
+alter et1 gain=floor(best/2) - 2*floor(best/4)
+alter et2 gain=floor(best/4) - 2*floor(best/8)
+alter et3 gain=floor(best/8)
+
+* the run
+save v(st_done) v(st_pass)
+tran 100p $t_last 0 200p
+meas tran done_level find v(st_done) at=$t_end
+meas tran pass_level find v(st_pass) at=$t_end
+let done = done_level > $half
+let pass = done * (pass_level > $half)
+print done
+print pass
+if done > 0
+  meas tran t_done when v(st_done)=$half rise=1
+  let done_us = t_done*1e6
+  print done_us
+end
+.endc
