@@ -18,17 +18,19 @@ cpd pd 0 1p
 vclk ck 0 dc 0 pulse(0 {vdd} {t_start - 20*t_bit + t_phase} 100p 100p {t_bit/2 - 100p} {t_bit})
 rclk ck clk 50
 
-* thresholds follow 0.37 of any supply change after trim
-vthm vm 0 {0.97 + 0.37*(vdd - vtrim)}
-vthh vh 0 {1.085 + 0.37*(vdd - vtrim)}
+* thresholds follow 0.39 of any supply change after trim
+vthm vm 0 {0.97 + 0.39*(vdd - vtrim)}
+vthh vh 0 {1.085 + 0.39*(vdd - vtrim)}
 rthm vm vthm 1k
 rthh vh vthh 1k
 
-* tester pins follow the supply: idle, out of reset once powered
+* tester pins: reset held through the trim search and the ramp, then idle
 vst stp 0 0
 rst stp st 1k
-erst rstp 0 vdd 0 1
+vrst rstp 0 dc 0 pwl(0 0 {t_ramp} 0 {t_ramp + 100n} {vdd})
 rrst rstp rst_n 1k
+
+* trim pins follow the supply
 et0 t0 0 vdd 0 0
 et1 t1 0 vdd 0 0
 et2 t2 0 vdd 0 0
@@ -63,6 +65,8 @@ while code < 16
   end
   let code = code + 1
 end
+let trim_residual_mv = 1e3*best_error
+print trim_residual_mv
 let vcorner = v(sup)
 let t_first = v(tstart)
 let t_last = v(tend)

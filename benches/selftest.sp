@@ -83,12 +83,14 @@ alter et2 gain=floor(best/4) - 2*floor(best/8)
 alter et3 gain=floor(best/8)
 
 * the run
+* Keep the largest step at 100 ps. With 200 ps the trapezoidal steps ring across the decision of latch b,
+* which then reads above high at slow_cold with out 27 mV under vthh.
 save v(st_done) v(st_pass)
-tran 100p $t_last 0 200p
+tran 100p $t_last 0 100p
 meas tran done_level find v(st_done) at=$t_end
 meas tran pass_level find v(st_pass) at=$t_end
-let done = done_level > $half
-let pass = done * (pass_level > $half)
+let done = done_level gt $half
+let pass = done * (pass_level gt $half)
 print done
 print pass
 if done > 0

@@ -60,8 +60,15 @@ def read_stimulus(path):
         raise EyeError(f"{path} lacks t_start, t_bit, n_skip or n_bits") from None
     if not source:
         raise EyeError(f"{path} has no PWL photocurrent source ipd")
-    values = [float(word) for word in source[1].split()]
+    try:
+        values = [float(word) for word in source[1].split()]
+    except ValueError:
+        raise EyeError(f"{path}: the PWL of ipd must be plain numbers, without SPICE suffixes") from None
+    if len(values) < 4 or len(values) % 2:
+        raise EyeError(f"{path}: the PWL of ipd needs pairs of time and current")
     times, levels = numpy.array(values[0::2]), numpy.array(values[1::2])
+    if numpy.any(numpy.diff(times) < 0):
+        raise EyeError(f"{path}: the PWL times of ipd must not fall")
     centres = start + (numpy.arange(skip + count) + 0.5) * period
     current = numpy.interp(centres, times, levels)
     high = levels.max()

@@ -15,6 +15,8 @@ PORTS = ["clk", "rst_n", "st", "data", "above", "inj0", "inj1", "inj2",
          "en_hi", "st_done", "st_pass", "vdd", "vss"]
 SUPPLY_PINS = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
 CONSTANT_NETS = {"0": "vss", "1": "vdd"}
+# hilomap wires only the tie output that it needs
+TIE_OUTPUTS = {"sky130_fd_sc_hd__conb_1": {"HI", "LO"}}
 
 
 class NetlistError(Exception):
@@ -162,6 +164,11 @@ def build(module, kit):
                 nets.append(SUPPLY_PINS[pin])
                 continue
             bits = connections.get(pin)
+            outputs = TIE_OUTPUTS.get(kind, set()) | {
+                port for port, way in cell.get("port_directions", {}).items() if way == "output"}
+            if not bits and pin in outputs:
+                nets.append(f"open_{index}_{pin.lower()}")
+                continue
             if not bits or len(bits) != 1:
                 raise NetlistError(f"cell {name} ({kind}) pin {pin} is not connected")
             nets.append(net_of(bits[0], names))

@@ -1,0 +1,42 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/bioisolink.toml
+
+include Makefile.seq
+
+.PHONY: all deps gmid stimulus eye test pytest signoff clean
+
+all: seq stimulus
+
+deps:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+gmid:
+	$(PYTHON) -m bioisolink.sweep --out build/gmid
+
+build/prbs/prbs7.inc: bioisolink/prbs.py
+	mkdir -p build/prbs
+	$(PYTHON) -m bioisolink.prbs --out $@
+
+stimulus: build/prbs/prbs7.inc
+	cp $< benches/prbs7.inc
+
+eye: deps build/prbs/prbs7.inc
+	$(SIGNOFF) sim $(CONFIG) prbs --corner tt
+	$(PYTHON) -m bioisolink.plot eye build/signoff/bioisolink.sim.prbs/spec/prbs/tt/prbs.txt \
+		--stimulus benches/prbs7.inc --vdd 1.8 --out doc/plots/eye_tt.png
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: build/seq/selftest_seq.spice build/prbs/prbs7.inc
+	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
+
+test: pytest signoff
+
+
+clean:
+	rm -rf build

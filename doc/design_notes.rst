@@ -1,0 +1,109 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its cause and its fix. Figures come from
+``signoff sim`` runs of the schematics (kind models, estimated wire loads) unless another run is named.
+
+Slow-corner stacks
+------------------
+
+``python3 -m bioisolink.headroom`` reads the gm/ID tables of ``make gmid`` at ss, 1.62 V, -40 C.
+
+=============================================  ===========
+Figure                                         Value
+=============================================  ===========
+\|VTP\| at L = 0.15 um                         0.926 V
+\|VTP\| at L = 0.5, 1 and 2 um                 1.110, 1.139, 1.149 V
+V_SG of a 40/0.5 PMOS diode at 80 and 110 uA   1.245, 1.274 V
+V_DS3 left by a plain PMOS diode on n1         -0.175, -0.204 V
+V_GS3 at 80 uA, 20/0.15, V_SB = 0 and 0.55 V   0.777, 0.863 V
+node x with body effect                        1.413 V
+V_SD6 left (0.1 V saturation voltage)          0.207 V
+=============================================  ===========
+
+The tables confirm DR1: a plain PMOS diode on ``n1`` drives M3 out of saturation at the slow corner, so the
+level-shifted diode M10/M11 is needed. They also show that DR2's fix as planned falls short. At 20 um M3 is
+already near weak inversion and body effect adds 86 mV, so more width helps only logarithmically (x is 1.353 V at
+80 um).
+
+The input node sits at a threshold, not below 0.55 V
+----------------------------------------------------
+
+The plan had M1 long and in weak inversion so that ``in`` stays at or below 0.55 V. At ss and -40 C the
+threshold of nfet_01v8 is 0.60 V even at L = 2 um, and weak inversion at 20 uA would need several hundred square
+microns of gate on the input node. The first cut had ``in`` at 0.70 V and x at 1.54 V at the slow corner, which
+left M6 in triode. The fix is twofold. M1 is short and wide (32/0.15), which keeps its gate near 20 fF. M3 sits in
+an isolated p-well with its body on ``in``, which removes about 90 mV of body effect from V_GS3. Node x is then
+1.47 V at the slow corner in the dark, and M6 keeps 0.15 V. At injector code 7 the ``ac`` bench prints an M6
+margin of -15 mV at the slow corner, so M6 is just out of saturation at 70 uA there, and the bandwidth row still
+holds. The layout must draw M3 in deep n-well.
+
+The level shift of the mirror collapses at the fast corner
+----------------------------------------------------------
+
+With M10 on the common p-well, V_SG8 - V_GS10 was 0.15 V at ff, 1.98 V, 85 C, because \|VTP\| falls much more
+than the body-affected V_GS10. M8 left saturation, Zt fell to 69.0 dBOhm and the bandwidth to 122 MHz. M10 now
+sits in an isolated p-well with its body on ``g`` and is wide and long (32/1). The M8 margin at code 7 is then
+212 mV at the fast corner and 385 mV at the slow one.
+
+Compensation capacitor on the wrong pin
+---------------------------------------
+
+CC was first written with its drain on ``n1`` and its gate on vss, so it added only junction capacitance. The
+mirror loop had 42 degrees of margin at tt and 27 at the slow corner, with a crossover of 480 MHz. With the gate
+on ``n1`` the margin is 66 degrees at tt and 63 at the slow corner.
+
+Booster pole next to the input pole
+-----------------------------------
+
+The first booster had a 20 uA follower and a 10 kOhm R1. Node b, loaded by two wide current sources, had its
+pole near 200 MHz against an input pole near 170 MHz at the slow corner, and the loop had 32 degrees of margin.
+M6 now carries about 40 uA, M2 is wider and R1 is 7.5 kOhm. The ``loop`` bench gives 57 degrees at the slow
+corner and 105 at tt, at 0 and 40 uA of photocurrent.
+
+DC current in R1
+----------------
+
+R1 carries (V_GS3 - V_SG2)/R1 at DC. The NMOS and PMOS thresholds do not track, so the difference runs from
+-0.15 V at the slow corner to +0.05 V at the fast one. The booster current then spans about 15 to 33 uA, and with
+it the booster gain. At the fast corner the RGC loop gain is below unity (-4.4 dB), so the booster barely acts
+there, and the bandwidth (173 MHz) rests on M3 alone. This is not fixed in the first cut. The effect on the dark
+level partly cancels the corner offsets, and the trim absorbs the rest.
+
+Dark level and DAC step
+-----------------------
+
+With the planned divider and a 3.55 uA unit the dark level at code 6 was 39 mV high and the step was 11.7 mV at
+tt, because R_eq and the unit current came out lower than budgeted. RB is now 52 um long (a divider of 0.33 of the
+supply, R_eq near 3.9 kOhm) and the unit source is 9.19/1. The steps are 15.7, 15.9 and 14.7 mV at tt, slow and
+fast, and the nominal code 6 is within 11 mV of 0.9 V at every corner. The span is then 219 to 237 mV, so the span
+row stays open as the plan predicted.
+
+Bias filters
+------------
+
+The bias lines leave ``bias_dist`` through 140 kOhm into 3.4 pF, a corner near 340 kHz rather than the planned
+100 kHz. A 100 kHz corner needs a time constant of 1.6 us, and the ``prbs`` bench would have to settle for about
+10 us after its supply ramp. With 340 kHz the ``noise`` bench gives 81 to 88 nA against the 150 nA limit.
+
+Trim search and the sequencer
+-----------------------------
+
+The first ``prbs`` bench searched its trim code by ``op`` with the sequencer out of reset. The operating point
+left the sequencer's flops in arbitrary states, and at the slow and fast corners the injector was on during the
+search. The bench chose code 0 and made 64 errors at the fast corner. The tester now holds ``rst_n`` low through
+the search and the ramp.
+
+Sequencer netlist
+-----------------
+
+Yosys ``write_spice`` joins nets with voltage-source jumpers and uses the Liberty pin order. The netlist is
+written from the Yosys JSON by ``scripts/seq_netlist.py``, in the pin order of the kit's SPICE cells.
+
+Equations
+---------
+
+The mirror's current gain is T/(1+T) of its own loop, about 0.97 at a loop gain of 30. Cgs3 feeds both ``in`` and
+x, and taken as a plain Miller term it put Z_in off by 6% near 500 MHz, so ``bioisolink.rgc`` keeps both paths.
+The gm of the kit's model sits behind the diffusion resistance, 1 to 4% high in strong inversion, so the tables
+refer gm to the terminals.

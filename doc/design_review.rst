@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed against the requirements before design work, and again in a second reading. Each row is a
+case that broke the plan, with the fix that the design carries and the bench or run that shows it. Figures are from
+the schematic sign-off run (``make test``) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Slow corner, M3 at 80 to 110 uA. A plain PMOS diode on ``n1`` (V_SG8 of 1.25 to 1.27 V) leaves V_DS3
+       negative, so M3 leaves saturation and the RGC loop opens.
+     - high
+     - M8's diode is level-shifted by the follower M10 with its sink M11, with CC on ``n1`` for the new loop.
+       M10 sits in an isolated p-well so that the shift holds at the fast corner too.
+     - ``ac`` prints the margins of M3, M6, M8 and M9 at injector code 7. ``mirror`` holds mirror_loop_pm at
+       every corner. ``python3 -m bioisolink.headroom`` prints the stacks from the gm/ID tables.
+   * - DR2
+     - Slow corner, M3 at 80 uA. Body effect puts node x near 1.4 V and squeezes M6, and a slow M2 drives DC
+       current through R1.
+     - medium
+     - M3 is wide and sits in an isolated p-well with its body on ``in``. M6 is sized for about 0.1 V of
+       saturation voltage. M2 is short-channel. R1 still carries up to 20 uA at the slow corner, because the
+       PMOS and NMOS thresholds do not track.
+     - ``ac`` prints the M6 margin at code 7 (-15 mV at the slow corner), ``trim`` the dark level.
+   * - DR3
+     - Crossings of resistors against transistors. The planned divider and DAC unit miss the level or the step
+       at low resistors and cold, and at high resistors and hot.
+     - high
+     - The divider and the DAC unit were set from simulation: steps of 15.7, 15.9 and 14.7 mV at tt, slow and
+       fast.
+     - ``dac`` and ``trim`` at every corner. The crossings have not been run yet.
+   * - DR4
+     - Slow corner, booster gain near 5. The signal transfer is not T/(1+T), so 50 to 60 degrees of margin still
+       allowed 1.8 to 2 dB of peaking, and node x was left out of the loop.
+     - medium
+     - The booster and follower currents were set so that the booster pole is well above the input pole. The
+       ``ac`` bench shows no peaking at any corner.
+     - ``ac`` (peaking) and ``loop`` (loop_pm) at every corner.
+   * - DR5
+     - Self-test at the fast corner, code 7. Kickback of a StrongARM dips ``out`` by 19 to 36 mV at the decision
+       instant, and both latches on one edge double it.
+     - high
+     - Each threshold enters its latch through an RC copy of the source impedance of ``out``, and latch B fires
+       on the falling edge. The differential error at the decision instant is 12 to 17 mV, not the budgeted
+       5 mV, while the eye and the error count hold.
+     - ``prbs`` prints errors, the eye and kick_mv at every corner. ``selftest`` at every corner.
+   * - DR6
+     - The self-test window was stated as 1.75 to 4.75 kOhm, but code 7 against ``vthh`` sets its lower edge at
+       2.64 kOhm.
+     - low
+     - The window is stated as 2.64 to 4.6 kOhm, above the 68 dBOhm limit.
+     - ``selftest``, and the README.
+   * - DR7
+     - The noise budget left out the bias-line noise copied into M4 and the DAC, and flicker.
+     - low
+     - Both bias lines are filtered. The corner is near 340 kHz, not the planned 100 kHz, to keep the start-up
+       of the ``prbs`` bench short.
+     - ``noise`` at every corner, at 0 and 40 uA (81 to 88 nA).
+   * - DR8
+     - The longest run is ``prbs``, not ``selftest``.
+     - low
+     - None needed. A ``prbs`` run takes about 4 to 5 minutes and the whole sign-off about 6 minutes on 8 cores.
+     - The CI log.
+   * - SR1
+     - A part trimmed at 1.8 V with a fixed ``vthm`` sees its dark level move by 0.39 of any later supply change,
+       so at 1.98 V the dark level meets the threshold.
+     - high
+     - The thresholds must follow 0.39 of any supply change after trim, as the pins table states. The benches
+       apply that rule.
+     - The own row prbs_supply_drift: ``prbs`` with the code found at 1.8 V and the supply at 1.62 and 1.98 V.
+   * - SR2
+     - Under 40 uA of light gm3 and gm8 rise, so the RGC and mirror loops lose margin that a dark bench does not
+       see.
+     - medium
+     - ``ac``, ``loop`` and ``mirror`` run at 0 and 40 uA and report the worse figure. The RGC loop loses 6
+       degrees under light, the mirror loop 3 to 4.
+     - ``ac``, ``loop`` and ``mirror`` at every corner.
