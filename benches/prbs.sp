@@ -81,8 +81,9 @@ alter et2 gain=floor(best/4) - 2*floor(best/8)
 alter et3 gain=floor(best/8)
 
 * the run
-save v(out) v(clk) v(data) v(xdut.xcomparator.xlatcha.ref) i(vdd) i(vclk) v(ck)
-tran 50p $t_last 0 200p
+* The largest step stays at 100 ps. At 200 ps the trapezoidal steps ring across a latch decision.
+save v(out) v(clk) v(data) v(xdut.xcomparator.xlatcha.ref) v(xdut.xcomparator.xlatcha.op) v(xdut.xcomparator.xlatcha.on) i(vdd) i(vclk) v(ck)
+tran 50p $t_last 0 100p
 meas tran supply_a avg i(vdd) from=$t_first to=$t_last
 let clock_power = -v(ck)*i(vclk)
 meas tran clock_w avg clock_power from=$t_first to=$t_last
@@ -90,5 +91,5 @@ let power_mw = (-supply_a*$vcorner + clock_w)*1e3
 print power_mw
 set wr_singlescale
 set wr_vecnames
-wrdata prbs.txt v(out) v(clk) v(data) v(xdut.xcomparator.xlatcha.ref)
+wrdata prbs.txt v(out) v(clk) v(data) v(xdut.xcomparator.xlatcha.ref) v(xdut.xcomparator.xlatcha.op) v(xdut.xcomparator.xlatcha.on)
 .endc

@@ -21,9 +21,9 @@ cpd pd 0 1p
 vclk ck 0 dc 0 pulse(0 {vdd} {t_clock} 100p 100p {t_period/2 - 100p} {t_period})
 rclk ck clk 50
 
-* thresholds
-vthm vm 0 0.97
-vthh vh 0 1.085
+* thresholds follow 0.39 of any supply change after trim
+vthm vm 0 {0.97 + 0.39*(vdd - vtrim)}
+vthh vh 0 {1.085 + 0.39*(vdd - vtrim)}
 rthm vm vthm 1k
 rthh vh vthh 1k
 

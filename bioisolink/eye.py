@@ -15,6 +15,7 @@ from . import prbs
 
 KICK_WINDOW = 0.5e-9
 KICK_REFERENCE = 50e-12
+SPLIT = 0.05
 
 
 class EyeError(Exception):
@@ -84,18 +85,25 @@ def rising_edges(time, signal, level):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def measure(waves, bits, start, period, skip, count, vdd, ref=None):
-    """{'errors', 'eye_mv', 'kick_mv', 'sampled'} over the bits skip .. skip + count - 1.
+def measure(waves, bits, start, period, skip, count, vdd, ref=None, split=None):
+    """{'errors', 'eye_mv', 'kick_mv', 'kick_decision_mv', 'sampled'} over the bits skip .. skip + count - 1.
 
-    ref names the latch's filtered threshold; without it no kickback is measured.
+    ref names the latch's filtered threshold; without it no kickback is measured. kick_mv is the largest
+    excursion of out - ref within KICK_WINDOW of a steady bit's edge. split names the latch's two
+    regenerating nodes; the decision instant is where they first lie SPLIT apart after the edge, and
+    kick_decision_mv is the largest excursion of out - ref there towards the wrong decision (a kick that
+    helps the decision counts as negative).
     """
-    for name in ("time", "v(out)", "v(clk)", "v(data)", *[ref] * bool(ref)):
+    if split and not ref:
+        raise EyeError("the decision instant needs the reference column too")
+    for name in ("time", "v(out)", "v(clk)", "v(data)", *[ref] * bool(ref), *(split or ())):
         if name not in waves:
             raise EyeError(f"the waveforms lack {name}")
     time = waves["time"]
     edges = rising_edges(time, waves["v(clk)"], vdd / 2)
-    ones, zeros, errors, kicks, sampled = [], [], 0, [], set()
+    ones, zeros, errors, kicks, decisions, sampled = [], [], 0, [], [], set()
     difference = waves["v(out)"] - waves[ref] if ref else None
+    spread = numpy.abs(waves[split[0]] - waves[split[1]]) if split else None
     for edge in edges:
         index = int(math.floor((edge - start) / period))
         if not skip <= index < skip + count or edge + 0.45 * period > time[-1]:
@@ -111,6 +119,9 @@ def measure(waves, bits, start, period, skip, count, vdd, ref=None):
             window = (time >= edge) & (time <= edge + KICK_WINDOW)
             if window.any():
                 kicks.append(numpy.max(numpy.abs(difference[window] - before)))
+            if spread is not None:
+                moved = numpy.interp(decision_instant(time, spread, edge, period), time, difference) - before
+                decisions.append(-moved if bit else moved)
     if len(sampled) != count:
         raise EyeError(f"the clock sampled {len(sampled)} of the {count} bits")
     if not ones or not zeros:
@@ -118,7 +129,21 @@ def measure(waves, bits, start, period, skip, count, vdd, ref=None):
     result = {"errors": errors, "eye_mv": 1e3 * (min(ones) - max(zeros)), "sampled": len(sampled)}
     if difference is not None:
         result["kick_mv"] = 1e3 * max(kicks) if kicks else float("nan")
+    if spread is not None:
+        result["kick_decision_mv"] = 1e3 * max(decisions) if decisions else float("nan")
     return result
+
+
+def decision_instant(time, spread, edge, period):
+    """The first moment after the edge at which the latch's nodes lie SPLIT apart, within half a period."""
+    after = numpy.nonzero((time > edge) & (time < edge + period / 2) & (spread >= SPLIT))[0]
+    if not len(after):
+        raise EyeError(f"the latch did not decide within half a period of the edge at {edge:.4e} s")
+    index = after[0]
+    if index == 0 or spread[index - 1] >= SPLIT:
+        return time[index]
+    share = (SPLIT - spread[index - 1]) / (spread[index] - spread[index - 1])
+    return time[index - 1] + share * (time[index] - time[index - 1])
 
 
 def main(argv=None):
@@ -127,14 +152,19 @@ def main(argv=None):
     parser.add_argument("--stimulus", required=True)
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--ref", help="the column of the filtered threshold, for the kickback")
+    parser.add_argument("--split", help="the two columns of the latch's regenerating nodes, comma between")
     args = parser.parse_args(argv)
     try:
         bits, start, period, skip, count = read_stimulus(args.stimulus)
-        result = measure(read_waves(args.waves), bits, start, period, skip, count, args.vdd, args.ref and args.ref.lower())
+        split = args.split.lower().split(",") if args.split else None
+        if split and len(split) != 2:
+            raise EyeError("--split names exactly two columns")
+        result = measure(read_waves(args.waves), bits, start, period, skip, count, args.vdd,
+                         args.ref and args.ref.lower(), split)
     except EyeError as error:
         print(f"eye: error: {error}", file=sys.stderr)
         return 2
-    for name in ("errors", "eye_mv", "kick_mv"):
+    for name in ("errors", "eye_mv", "kick_mv", "kick_decision_mv"):
         if name in result:
             print(f"{name} = {result[name]:.6g}")
     return 0

@@ -94,6 +94,34 @@ left the sequencer's flops in arbitrary states, and at the slow and fast corners
 search. The bench chose code 0 and made 64 errors at the fast corner. The tester now holds ``rst_n`` low through
 the search and the ramp.
 
+Comparator
+----------
+
+The first latch B fired on the raw falling edge. The reset of latch A kicked ``out`` by about 40 mV while latch B
+decided, and the other way round, and neither threshold copy sees the other latch's kick. Latch A read a 1 with
+5 mV below its threshold. Latch B's clock now passes four kit delay buffers (sky130_fd_sc_hd__clkdlybuf4s50_1)
+after the gate, so it fires 1.2 to 2.8 ns after the falling edge. The delay cell sky130_fd_sc_hd__dlygate4sd3_1
+could not serve, because its high-threshold PMOS fails the model's parameter check at ss and -40 C.
+
+Driving the NAND latch straight from op and on loaded them by an amount that depends on the held state, which
+gave 2.4 mV of hysteresis. Two small inverters per side now sit between them.
+
+With 1.44 um2 of input gate and minimum-length cross-coupled devices the offset sigma was 6.1 mV, because the
+kit scales threshold mismatch up for small devices. The input pair has 2.24 um2 each and the NMOS cross pair is
+0.3 um long, which gives 4.3 mV over 40 samples at tt.
+
+The threshold copy was first sized for 55 fF of other load on ``out`` and a 1 um wide resistor. In the whole
+front end ``out`` carries about 105 fF behind 4 kOhm of 1.41 um wide resistors, and in the dark the differential
+error at the decision instant of latch A was 11 to 20 mV. The copy resistor now has the width and value of R_eq,
+and its gate capacitor is 8.5/2. The ``prbs`` bench prints kick_decision_mv, the largest excursion of ``out``
+against the copied threshold at the decision instant in the direction of a wrong decision. It is 3.6 mV at tt,
+10.1 mV at the slow corner and 3.4 mV at the fast corner, where the plan budgets 5 mV. The rest at the slow
+corner comes from the input level: with 70 to 80 mV between the gates the input pair draws its kick unequally.
+
+A transient step of 200 ps let the trapezoidal method ring across the clock edge of latch B. At the slow corner
+latch B then read ``above`` high at code 4 with ``out`` 27 mV under ``vthh``, and self-test failed. At 100 ps and
+below it decides correctly, so the ``selftest`` and ``prbs`` benches keep their largest step at 100 ps.
+
 Sequencer netlist
 -----------------
 

@@ -49,9 +49,9 @@ the schematic sign-off run (``make test``) unless another run is named.
        instant, and both latches on one edge double it.
      - high
      - Each threshold enters its latch through an RC copy of the source impedance of ``out``, and latch B fires
-       on the falling edge. The differential error at the decision instant is 12 to 17 mV, not the budgeted
-       5 mV, while the eye and the error count hold.
-     - ``prbs`` prints errors, the eye and kick_mv at every corner. ``selftest`` at every corner.
+       after the falling edge, delayed by kit buffers. The error at the decision instant towards a wrong
+       decision is 3.4 mV at the fast corner (budget 5 mV), 3.6 mV at tt and 10.1 mV at the slow corner.
+     - ``prbs`` prints errors, the eye and kick_decision_mv at every corner. ``selftest`` at every corner.
    * - DR6
      - The self-test window was stated as 1.75 to 4.75 kOhm, but code 7 against ``vthh`` sets its lower edge at
        2.64 kOhm.

@@ -191,6 +191,85 @@ def test_kick_is_out_minus_reference(tmp_path, stimulus, out_kicks, ref_kicks, e
     assert result["kick_mv"] == pytest.approx(expected, abs=0.01)
 
 
+# kickback at the decision instant
+
+OP, ON = "v(xlatch.op)", "v(xlatch.on)"
+
+
+def with_latch(columns, decide_after, steady_only=False):
+    """op stays at vdd and on falls at 1 V/ns from decide_after past each rising edge, so the two lie
+    eye.SPLIT apart eye.SPLIT ns later."""
+    time = columns["time"]
+    on = numpy.full_like(time, VDD)
+    for index in range(len(BITS)):
+        start = edge_time(index) + decide_after
+        on -= numpy.clip((time - start) * 1e9, 0, VDD / 2) * (numpy.abs(time - start - 2e-9) < 2e-9)
+    columns[OP], columns[ON] = numpy.full_like(time, VDD), on
+    return columns
+
+
+def decide(folder, stimulus, columns, split=(OP, ON)):
+    waves = eye.read_waves(write_waves(folder / "prbs.txt", columns))
+    return eye.measure(waves, *eye.read_stimulus(stimulus), VDD, REF, split)
+
+
+STEADY_ONE = next(index for index in STEADY if BITS[index])
+STEADY_ZERO = next(index for index in STEADY if not BITS[index])
+AT_PEAK = KICK_DELAY - eye.SPLIT * 1e-9
+
+
+@pytest.mark.parametrize("index, height, expected", [
+    (STEADY_ONE, -0.004, 4.0),
+    (STEADY_ZERO, 0.004, 4.0),
+    (STEADY_ONE, 0.004, -4.0),
+    (STEADY_ZERO, -0.004, -4.0),
+])
+def test_decision_counts_kicks_towards_the_wrong_bit(tmp_path, stimulus, index, height, expected):
+    # the decision falls on the peak of the kick, 200 ps after the edge
+    columns = with_latch(waveforms(out_kicks={index: height}), AT_PEAK)
+    result = decide(tmp_path, stimulus, columns)
+    assert result["kick_decision_mv"] == pytest.approx(max(expected, 0.0), abs=0.05)
+    assert result["kick_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_decision_on_the_kick_flank(tmp_path, stimulus):
+    # 50 ps after the peak the triangular kick has fallen to half, while the window still sees the peak
+    columns = with_latch(waveforms(out_kicks={STEADY_ONE: -0.004}), AT_PEAK + 50e-12)
+    result = decide(tmp_path, stimulus, columns)
+    assert result["kick_decision_mv"] == pytest.approx(2.0, abs=0.05)
+    assert result["kick_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(-0.003, -0.006), (-0.006, -0.003)])
+def test_decision_takes_the_largest(tmp_path, stimulus, first, second):
+    ones = [index for index in STEADY if BITS[index]]
+    columns = with_latch(waveforms(out_kicks={ones[1]: first, ones[-2]: second}), AT_PEAK)
+    assert decide(tmp_path, stimulus, columns)["kick_decision_mv"] == pytest.approx(6.0, abs=0.05)
+
+
+def test_decision_helping_kicks_only(tmp_path, stimulus):
+    # every kick pushes towards the right bit, so the figure is the smallest help, below zero
+    kicks = {STEADY_ONE: 0.003, STEADY_ZERO: -0.005}
+    steady = [index for index in STEADY if index not in kicks]
+    columns = with_latch(waveforms(out_kicks=kicks | {index: 0.002 * (1 if BITS[index] else -1) for index in steady}), AT_PEAK)
+    assert decide(tmp_path, stimulus, columns)["kick_decision_mv"] == pytest.approx(-2.0, abs=0.05)
+
+
+def test_undecided_latch_is_refused(tmp_path, stimulus):
+    columns = with_latch(waveforms(), KICK_DELAY)
+    columns[ON] = numpy.full_like(columns["time"], VDD)
+    with pytest.raises(eye.EyeError, match="did not decide"):
+        decide(tmp_path, stimulus, columns)
+
+
+def test_decision_needs_its_columns(tmp_path, stimulus):
+    with pytest.raises(eye.EyeError, match=r"lack v\(xlatch\.op\)"):
+        decide(tmp_path, stimulus, waveforms())
+    waves = eye.read_waves(write_waves(tmp_path / "prbs.txt", with_latch(waveforms(), KICK_DELAY)))
+    with pytest.raises(eye.EyeError, match="needs the reference column"):
+        eye.measure(waves, *eye.read_stimulus(stimulus), VDD, None, (OP, ON))
+
+
 # missing and garbled inputs
 
 def test_short_run_is_refused(tmp_path, stimulus):

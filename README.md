@@ -1,0 +1,97 @@
+# BioIsoLink receiver
+
+BioIsoLink is the receive side of the optical isolation barrier of a patient-monitor chip. It carries ECG and SpO2
+data out of the patient-connected domain at 100 Mb/s. An on-chip photodiode (1 pF) drives an inductorless
+transimpedance front end in SKY130, and two StrongARM latches slice its output. A 4-bit DAC trims the dark level,
+and a 3-bit current injector lets an on-chip sequencer test the whole chain from one tester pin.
+
+```
+            photodiode                                       vthm  vthh   clk
+             1 pF, I(t)                                        |     |     |
+   pd  ------+---->[ rgc_input ]--n1-->[ mirror_stage ]--out--+-->[ window_comparator ]--> data
+             |      M1..M6, R1          M8:M9, M10, M11,      |     2 x strongarm      --> above
+             |      feedforward RGC     CC, RA || RB          |          ^ en_hi
+             |                                                |          |
+        [ injector ]<-- inj[2:0] --+              [ trim_dac ]<-- trim[3:0]
+         10 uA units               |               4-bit PMOS sources
+                                   |
+   iref -->[ bias_dist ]--> nbias, pbias           [ selftest_seq ]<-- st, rst_n, clk
+                                                    kit cells     --> st_done, st_pass
+```
+
+The input stage is a feedforward modified regulated cascode. M1 is a common-source booster with local feedback
+through R1, M2 is a PMOS level-shift follower and M3 is the combined CS/CG device whose source is the input node.
+The current of M3 reaches a level-shifted PMOS mirror (M8, M9, follower M10 with sink M11, compensation CC), and
+M9 copies it into a poly load (RA to vss, RB to vdd) that sets both the transimpedance and, with the DAC, the dark
+level of `out` (0.9 V). Light raises `out` by about 3.5 kOhm times the photocurrent. Every analog block is a
+hand-written SPICE subcircuit in `spice/` on nfet_01v8, pfet_01v8 and res_high_po, with junction areas and
+estimated wire loads. The sequencer is SystemVerilog in `rtl/`, synthesised to sky130_fd_sc_hd cells, and its
+transistors are simulated with the rest.
+
+## Results
+
+Every figure below comes from the sign-off run of `make test` (`signoff run signoff/bioisolink.toml`) on the
+schematics, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff,
+1.98 V, 85 C, low R and C). No block is drawn yet, so no figure comes from an extracted layout.
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V |
+| pd | analog in | photodiode cathode (the node `in`), anode on vss |
+| iref | analog in | 10 uA reference current into the receiver |
+| vthm | analog in | data threshold, 0.97 V at the supply of the trim |
+| vthh | analog in | window upper threshold, 1.085 V at the supply of the trim |
+| clk | in | 100 MHz sampling clock |
+| trim0..trim3 | in | static dark-level trim code |
+| st, rst_n | in | self-test start (tester pin) and reset |
+| data | out | sliced data, valid after the rising clock edge |
+| st_done, st_pass | out | self-test finished and its result |
+| out | analog out | transimpedance output, for observation |
+
+The dark level follows 0.39 of any supply change after trim, so vthm and vthh must follow 0.39 of the same change
+(for example from a divider between the supply and a reference). With fixed thresholds a part trimmed at 1.8 V
+makes errors at 1.98 V. The photodiode must be dark during self-test. The self-test passes a transimpedance from
+2.64 kOhm to 4.6 kOhm, which lies above the 68 dBOhm limit (2.51 kOhm).
+
+## Self-test
+
+Raising `st` starts the sequence and lowering it returns to idle. `st` is synchronised in two flops. The sequencer
+enables latch B (`en_hi`) and sets the injector to codes 0, 4 and 7 in turn. For each code it waits 16 cycles and
+samples `data` and `above` on 4 cycles, which must read (0, 0), (1, 0) and (1, 1). `st_done` then rises, and
+`st_pass` is high only if all twelve samples matched. Outside self-test the injector is off and latch B is idle.
+
+## Use
+
+Two commands set up and check a fresh clone:
+
+```
+make eye     # the receiver's PRBS7 eye at the typical corner, into doc/plots/eye_tt.png
+make test    # the Python tests, then the whole sign-off, then the pending list
+```
+
+The project needs the sign-off command `signoff`, which is installed on the design machines with ngspice, Yosys
+and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
+that everything that failed stands in `signoff/pending` with its reason, and `make test` prints that list.
+`make gmid` writes the gm/ID tables of the kit's devices into `build/gmid`, and `python3 -m bioisolink.headroom`
+prints the slow-corner stacks from them. `make seq` rebuilds the sequencer netlist `spice/selftest_seq.spice`,
+and `make stimulus` rebuilds the PRBS7 source `benches/prbs7.inc`. Both are generated and committed.
+
+| Folder | Contents |
+|---|---|
+| spice | one subcircuit a block, and the levels afe, window_comparator and receiver |
+| benches | ngspice decks of the sign-off benches |
+| rtl, scripts | the sequencer and its synthesis |
+| bioisolink | gm/ID tables, the RGC equations, the eye measurement and the plots |
+| signoff | the configuration, the locked limits and the pending list |
+| tests | pytest tests, test inputs (cases) and planted faults |
+| doc | design notes, the design-review table and plots |
+| runs | records of runs outside CI |
+
+The design is described in `doc/design_notes.rst` and its review in `doc/design_review.rst`. The equations of the
+regulated cascode follow "A Simulated 45 nm MOSFET Channel Process in Transimpedance Amplifier Design for
+Optoelectronics Applications" (Alsheikhjader and Issa, Jordan Journal of Physics 17(2)), Sections 2.2 and 2.4,
+rewritten for this topology.
