@@ -9,7 +9,7 @@ include Makefile.seq
 all: seq stimulus
 
 deps:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
 
 gmid:
 	$(PYTHON) -m bioisolink.sweep --out build/gmid

@@ -22,14 +22,14 @@ V_SD6 left (0.1 V saturation voltage)          0.207 V
 =============================================  ===========
 
 The tables confirm DR1: a plain PMOS diode on ``n1`` drives M3 out of saturation at the slow corner, so the
-level-shifted diode M10/M11 is needed. They also show that DR2's fix as planned falls short. At 20 um M3 is
+level-shifted diode M10/M11 is needed. They also show that the first fix of DR2 falls short. At 20 um M3 is
 already near weak inversion and body effect adds 86 mV, so more width helps only logarithmically (x is 1.353 V at
 80 um).
 
 The input node sits at a threshold, not below 0.55 V
 ----------------------------------------------------
 
-The plan had M1 long and in weak inversion so that ``in`` stays at or below 0.55 V. At ss and -40 C the
+The budget had M1 long and in weak inversion so that ``in`` stays at or below 0.55 V. At ss and -40 C the
 threshold of nfet_01v8 is 0.60 V even at L = 2 um, and weak inversion at 20 uA would need several hundred square
 microns of gate on the input node. The first cut had ``in`` at 0.70 V and x at 1.54 V at the slow corner, which
 left M6 in triode. The fix is twofold. M1 is short and wide (32/0.15), which keeps its gate near 20 fF. M3 sits in
@@ -77,7 +77,7 @@ With the planned divider and a 3.55 uA unit the dark level at code 6 was 39 mV h
 tt, because R_eq and the unit current came out lower than budgeted. RB is now 52 um long (a divider of 0.33 of the
 supply, R_eq near 3.9 kOhm) and the unit source is 9.19/1. The steps are 15.7, 15.9 and 14.7 mV at tt, slow and
 fast, and the nominal code 6 is within 11 mV of 0.9 V at every corner. The span is then 219 to 237 mV, so the span
-row stays open as the plan predicted.
+row stays open, as the budget predicted.
 
 Bias filters
 ------------
@@ -115,7 +115,7 @@ front end ``out`` carries about 105 fF behind 4 kOhm of 1.41 um wide resistors, 
 error at the decision instant of latch A was 11 to 20 mV. The copy resistor now has the width and value of R_eq,
 and its gate capacitor is 8.5/2. The ``prbs`` bench prints kick_decision_mv, the largest excursion of ``out``
 against the copied threshold at the decision instant in the direction of a wrong decision. It is 3.6 mV at tt,
-10.1 mV at the slow corner and 3.4 mV at the fast corner, where the plan budgets 5 mV. The rest at the slow
+10.1 mV at the slow corner and 3.4 mV at the fast corner, against a budget of 5 mV there. The rest at the slow
 corner comes from the input level: with 70 to 80 mV between the gates the input pair draws its kick unequally.
 
 A transient step of 200 ps let the trapezoidal method ring across the clock edge of latch B. At the slow corner

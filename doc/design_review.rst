@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before design work, and again in a second reading. Each row is a
-case that broke the plan, with the fix that the design carries and the bench or run that shows it. Figures are from
+The architecture was reviewed against the requirements before design work, and again in a second reading. Each row
+is a case that broke it, with the fix that the design carries and the bench or run that shows it. Figures are from
 the schematic sign-off run (``make test``) unless another run is named.
 
 .. list-table::

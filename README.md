@@ -34,7 +34,33 @@ Every figure below comes from the sign-off run of `make test` (`signoff run sign
 schematics, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff,
 1.98 V, 85 C, low R and C). No block is drawn yet, so no figure comes from an extracted layout.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| DC transimpedance | at least 68 dBOhm | 70.8 | 71.6 | 69.4 | met |
+| -3 dB bandwidth, 1 pF photodiode | at least 60 MHz (stretch 90) | 277 | 376 | 172 | met |
+| peaking | at most 1.5 dB | 0 | 0 | 0 | met |
+| RGC loop phase margin, 0 and 40 uA | at least 45 deg | 105 | 57.4 | no crossover | met |
+| mirror loop phase margin, 0 and 40 uA | at least 45 deg | 66.2 | 63.3 | 71.6 | met |
+| input-referred noise, 1 kHz to 60 MHz (.noise estimate) | at most 150 nA | 83.9 | 81.2 | 87.8 | met |
+| PRBS7 errors at 100 Mb/s, 0 to 40 uA | 0 | 0 | 0 | 0 | met |
+| vertical eye opening | at least 60 mV | 137 | 150 | 119 | met |
+| supply power while receiving | at most 1.1 mW | 0.741 | | | met |
+| self-test from the st pin | passes | passes | passes | passes | met |
+| level after trim, 40 mismatch samples | within 15 mV of 0.9 V | -7.7 to 8.4 | -8.3 to 7.9 | -7.4 to 7.1 | met |
+| level before trim, 40 mismatch samples | printed | -21 to 26 | -18 to 39 | -26 to 12 | printed |
+| trim DAC span | at least 240 mV | 235 | 237 | 219 | not met, pending |
+| largest trim DAC step | at most 16 mV | 15.7 | 15.9 | 14.7 | met |
+| injector transimpedance against the photodiode | within 5% | -0.9 | -1.0 | -1.7 | met |
+| PRBS7 errors, trimmed at 1.8 V, supply at 1.62 V and 1.98 V | 0 | 0 and 0 | | | met |
+| model bandwidth against the extracted core | within 10% | | | | no model yet, pending |
+
+![PRBS7 eye at tt](doc/plots/eye_tt.png)
+
+The eye above is from `make eye` (`signoff sim` of the `prbs` bench at tt, schematic). The RGC loop at fast_hot
+has a loop gain below unity (-4.4 dB in the dark), so it has no crossover. The
+comparator's error at the decision instant, in the direction of a wrong decision, is 3.6, 10.1 and 3.4 mV at tt,
+slow_cold and fast_hot (`prbs`, kick_decision_mv). The sequencer's bench, reset test and flow rows are pending
+until those parts exist.
 
 ## Pins
 
