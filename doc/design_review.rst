@@ -75,7 +75,9 @@ the schematic sign-off run (``make test``) unless another run is named.
      - high
      - The thresholds must follow 0.39 of any supply change after trim, as the pins table states. The benches
        apply that rule.
-     - The own row prbs_supply_drift: ``prbs`` with the code found at 1.8 V and the supply at 1.62 and 1.98 V.
+     - The own rows prbs_supply_drift and selftest_supply_drift: ``prbs`` and ``selftest`` with the code found
+       at 1.8 V and the supply at 1.62 and 1.98 V. With fixed thresholds ``prbs`` made 52 errors at 1.98 V
+       (``runs/review_sr1_fixed_thresholds.txt``).
    * - SR2
      - Under 40 uA of light gm3 and gm8 rise, so the RGC and mirror loops lose margin that a dark bench does not
        see.

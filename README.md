@@ -52,6 +52,7 @@ schematics, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high 
 | largest trim DAC step | at most 16 mV | 15.7 | 15.9 | 14.7 | met |
 | injector transimpedance against the photodiode | within 5% | -0.9 | -1.0 | -1.7 | met |
 | PRBS7 errors, trimmed at 1.8 V, supply at 1.62 V and 1.98 V | 0 | 0 and 0 | | | met |
+| self-test, trimmed at 1.8 V, supply at 1.62 V and 1.98 V | passes | passes at both | | | met |
 | model bandwidth against the extracted core | within 10% | | | | no model yet, pending |
 
 ![PRBS7 eye at tt](doc/plots/eye_tt.png)
