@@ -34,7 +34,7 @@ threshold of nfet_01v8 is 0.60 V even at L = 2 um, and weak inversion at 20 uA w
 microns of gate on the input node. The first cut had ``in`` at 0.70 V and x at 1.54 V at the slow corner, which
 left M6 in triode. The fix is twofold. M1 is short and wide (32/0.15), which keeps its gate near 20 fF. M3 sits in
 an isolated p-well with its body on ``in``, which removes about 90 mV of body effect from V_GS3. Node x is then
-1.47 V at the slow corner in the dark, and M6 keeps 0.15 V. At injector code 7 the ``ac`` bench prints an M6
+1.48 V at the slow corner in the dark, and M6 keeps 0.14 V. At injector code 7 the ``ac`` bench prints an M6
 margin of -15 mV at the slow corner, so M6 is just out of saturation at 70 uA there, and the bandwidth row still
 holds. The layout must draw M3 in deep n-well.
 
@@ -65,8 +65,8 @@ DC current in R1
 ----------------
 
 R1 carries (V_GS3 - V_SG2)/R1 at DC. The NMOS and PMOS thresholds do not track, so the difference runs from
--0.15 V at the slow corner to +0.05 V at the fast one. The booster current then spans about 15 to 33 uA, and with
-it the booster gain. At the fast corner the RGC loop gain is below unity (-4.4 dB), so the booster barely acts
+-0.17 V at the slow corner to 0 V at the fast one (dark, operating point of the committed design). The booster
+current then spans 21 to 41 uA and M3 carries 39 to 62 uA, and the booster gain follows. At the fast corner the RGC loop gain is below unity (-4.4 dB), so the booster barely acts
 there, and the bandwidth (173 MHz) rests on M3 alone. This is not fixed in the first cut. The effect on the dark
 level partly cancels the corner offsets, and the trim absorbs the rest.
 
