@@ -67,8 +67,8 @@ the schematic sign-off run (``make test``) unless another run is named.
    * - DR8
      - The longest run is ``prbs``, not ``selftest``.
      - low
-     - None needed. A ``prbs`` run takes about 8 minutes with its 100 ps step limit, and the whole CI run about
-       10 minutes on 8 cores.
+     - None needed. A ``prbs`` run takes about 8 minutes with its 100 ps step limit, and the whole CI run took
+       16 minutes on 8 cores.
      - The CI log.
    * - SR1
      - A part trimmed at 1.8 V with a fixed ``vthm`` sees its dark level move by 0.39 of any later supply change,
