@@ -37,6 +37,5 @@ signoff: build/seq/selftest_seq.spice build/prbs/prbs7.inc
 
 test: pytest signoff
 
-
 clean:
 	rm -rf build

@@ -158,14 +158,14 @@ def build(module, kit):
         extra = set(connections) - set(pins)
         if extra:
             raise NetlistError(f"cell {name} ({kind}) has pins {sorted(extra)} that the kit cell lacks")
+        outputs = TIE_OUTPUTS.get(kind, set()) | {
+            port for port, way in cell.get("port_directions", {}).items() if way == "output"}
         nets = []
         for pin in pins:
             if pin in SUPPLY_PINS:
                 nets.append(SUPPLY_PINS[pin])
                 continue
             bits = connections.get(pin)
-            outputs = TIE_OUTPUTS.get(kind, set()) | {
-                port for port, way in cell.get("port_directions", {}).items() if way == "output"}
             if not bits and pin in outputs:
                 nets.append(f"open_{index}_{pin.lower()}")
                 continue
