@@ -2,7 +2,7 @@ transimpedance, bandwidth and peaking of the front end
 .include ../spice/afe.spice
 .include ../spice/window_comparator.spice
 
-.param code=6 iph_on=40u
+.param code=6
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -44,6 +44,8 @@ cout out 0 30f
 let zt_worst = 1e3
 let bw_worst = 1e12
 let pk_worst = -1e3
+let sat_min_mv = 1e3
+let out_code7_v = 0
 foreach current 0 40u
   alter ipd dc=$current
   ac dec 50 1e3 3e9
@@ -62,19 +64,56 @@ let bw_mhz = bw_worst/1e6
 let peaking_db = pk_worst
 print zt_dbohm bw_mhz peaking_db
 
-* saturation margins at injector code 7
+* saturation margins at injector code 7 and at 40 uA of light
 alter ipd dc=0
-alter vj0 dc=$&v(vdd)
 op
 let vsup = v(vdd)
-alter vj0 dc=vsup
-alter vj1 dc=vsup
-alter vj2 dc=vsup
-op
-let sat_m3_mv = 1e3*(v(xafe.n1)-v(in)-@m.xafe.xrgc.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-let sat_m6_mv = 1e3*(v(vdd)-v(xafe.xrgc.x)-abs(@m.xafe.xrgc.xm6.msky130_fd_pr__pfet_01v8[vdsat]))
-let sat_m8_mv = 1e3*(v(vdd)-v(xafe.n1)-abs(@m.xafe.xmirror.xm8.msky130_fd_pr__pfet_01v8[vdsat]))
-let sat_m9_mv = 1e3*(v(vdd)-v(out)-abs(@m.xafe.xmirror.xm9.msky130_fd_pr__pfet_01v8[vdsat]))
-let out_code7_v = v(out)
-print sat_m3_mv sat_m6_mv sat_m8_mv sat_m9_mv out_code7_v
+foreach injecting 1 0
+  if $injecting = 1
+    alter ipd dc=0
+    alter vj0 dc=vsup
+    alter vj1 dc=vsup
+    alter vj2 dc=vsup
+  else
+    alter ipd dc=40u
+    alter vj0 dc=0
+    alter vj1 dc=0
+    alter vj2 dc=0
+  end
+  op
+  let margin_m1 = v(xafe.xrgc.b)-@m.xafe.xrgc.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin_m2 = v(xafe.xrgc.x)-v(xafe.xrgc.b)-@m.xafe.xrgc.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin_m3 = v(xafe.n1)-v(in)-@m.xafe.xrgc.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin_m4 = v(in)-@m.xafe.xrgc.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin_m6 = v(vdd)-v(xafe.xrgc.x)-abs(@m.xafe.xrgc.xm6.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin_m8 = v(vdd)-v(xafe.n1)-abs(@m.xafe.xmirror.xm8.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin_m9 = v(vdd)-v(out)-abs(@m.xafe.xmirror.xm9.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin_m10 = v(vdd)-v(xafe.xmirror.g)-@m.xafe.xmirror.xm10.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin_m11 = v(xafe.xmirror.g)-@m.xafe.xmirror.xm11.msky130_fd_pr__nfet_01v8[vdsat]
+  let sat_m1_mv = 1e3*margin_m1
+  let sat_m2_mv = 1e3*margin_m2
+  let sat_m3_mv = 1e3*margin_m3
+  let sat_m4_mv = 1e3*margin_m4
+  let sat_m6_mv = 1e3*margin_m6
+  let sat_m8_mv = 1e3*margin_m8
+  let sat_m9_mv = 1e3*margin_m9
+  let sat_m10_mv = 1e3*margin_m10
+  let sat_m11_mv = 1e3*margin_m11
+  print sat_m1_mv sat_m2_mv sat_m3_mv sat_m4_mv sat_m6_mv sat_m8_mv sat_m9_mv sat_m10_mv sat_m11_mv
+  let margins = vector(9)
+  let margins[0] = sat_m1_mv
+  let margins[1] = sat_m2_mv
+  let margins[2] = sat_m3_mv
+  let margins[3] = sat_m4_mv
+  let margins[4] = sat_m6_mv
+  let margins[5] = sat_m8_mv
+  let margins[6] = sat_m9_mv
+  let margins[7] = sat_m10_mv
+  let margins[8] = sat_m11_mv
+  let sat_min_mv = min(sat_min_mv, minimum(margins))
+  if $injecting = 1
+    let out_code7_v = v(out)
+  end
+end
+print sat_min_mv out_code7_v
 .endc

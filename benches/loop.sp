@@ -32,6 +32,7 @@ cout out 0 30f
 
 .control
 let pm_worst = 180
+let gain_worst = 1e3
 alter ipd dc=0
 alter vi acmag=1
 ac dec 40 1e5 20e9
@@ -46,6 +47,7 @@ let loop_gain = (tv*ti-1)/(tv+ti+2)
 let gain_db = db(loop_gain)
 let phase_deg = 180/pi*cph(loop_gain)
 meas ac dc_gain_db_rgc0 find gain_db at=1e5
+let gain_worst = min(gain_worst, dc_gain_db_rgc0)
 meas ac peak_db_rgc0 max gain_db
 if peak_db_rgc0 > 0
   meas ac crossover_rgc0 when gain_db=0 fall=1
@@ -69,6 +71,7 @@ let loop_gain = (tv*ti-1)/(tv+ti+2)
 let gain_db = db(loop_gain)
 let phase_deg = 180/pi*cph(loop_gain)
 meas ac dc_gain_db_rgc40 find gain_db at=1e5
+let gain_worst = min(gain_worst, dc_gain_db_rgc40)
 meas ac peak_db_rgc40 max gain_db
 if peak_db_rgc40 > 0
   meas ac crossover_rgc40 when gain_db=0 fall=1
@@ -79,5 +82,6 @@ else
 end
 let pm_worst = min(pm_worst, margin_rgc40)
 let pm_deg = pm_worst
-print pm_deg
+let dc_gain_db = gain_worst
+print pm_deg dc_gain_db
 .endc
