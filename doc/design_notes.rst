@@ -34,9 +34,11 @@ threshold of nfet_01v8 is 0.60 V even at L = 2 um, and weak inversion at 20 uA w
 microns of gate on the input node. The first cut had ``in`` at 0.70 V and x at 1.54 V at the slow corner, which
 left M6 in triode. The fix is twofold. M1 is short and wide (32/0.15), which keeps its gate near 20 fF. M3 sits in
 an isolated p-well with its body on ``in``, which removes about 90 mV of body effect from V_GS3. Node x is then
-1.48 V at the slow corner in the dark, and M6 keeps 0.14 V. At injector code 7 the ``ac`` bench prints an M6
-margin of -15 mV at the slow corner, so M6 is just out of saturation at 70 uA there, and the bandwidth row still
-holds. The layout must draw M3 in deep n-well.
+1.48 V at the slow corner in the dark, and M6 keeps 0.14 V. At injector code 7 the first cut left M6 15 mV out
+of saturation at the slow corner (22 mV at ss, 1.62 V, -40 C with low resistors). With the NMOS level shift,
+the wider M3 and the longer M1 the ``ac`` bench now prints at least 24 mV for M6 at code 7, and it prints the
+margin of every device of the signal path at code 7 and at 40 uA of light (sat_min_mv). The layout must draw M3
+and M2 in deep n-well.
 
 The level shift of the mirror collapses at the fast corner
 ----------------------------------------------------------
@@ -64,11 +66,24 @@ corner and 105 at tt, at 0 and 40 uA of photocurrent.
 DC current in R1
 ----------------
 
-R1 carries (V_GS3 - V_SG2)/R1 at DC. The NMOS and PMOS thresholds do not track, so the difference runs from
--0.17 V at the slow corner to 0 V at the fast one (dark, operating point of the committed design). The booster
-current then spans 21 to 41 uA and M3 carries 39 to 62 uA, and the booster gain follows. At the fast corner the RGC loop gain is below unity (-4.4 dB), so the booster barely acts
-there, and the bandwidth (173 MHz) rests on M3 alone. This is not fixed in the first cut. The effect on the dark
-level partly cancels the corner offsets, and the trim absorbs the rest.
+With M2 a PMOS follower, R1 carried (V_GS3 - V_SG2)/R1 at DC. The NMOS and PMOS thresholds do not track, so the
+difference ran from -0.17 V at the slow corner to 0 V at the fast one. The booster current spanned 21 to 41 uA,
+M3 carried 39 to 62 uA, and the ``loop`` bench gave a DC loop gain of 3.4 dB at tt, 7.8 dB at the slow corner and
+-4.4 dB (dark) and -8.6 dB (40 uA) at the fast corner, where the input stage was a plain common gate. At ff,
+1.62 V, 85 C it fell to -20.4 dB.
+
+M2 is now an NMOS diode from x down to b, at the current density of M3 in the dark and in its own isolated
+p-well with its body on b, so V_GS2 equals V_GS3 and b sits at the level of ``in``. The 60 uA of M6 flows
+through M2 into M1, which fixes the booster current, and M5 is gone. R1 carries -3.2 to +2.2 uA over the corners
+and crossings, the residue of the drain-voltage difference between M2 and M3.
+
+The diode ties x to b, so the capacitance of x loads the booster output up to gm2/C_x, and the first cut of this
+stage (the old M1 and R1) had 1.9 dB of loop gain at ff, 1.62 V, 85 C. Raising R1 alone traded phase margin for
+gain. Three changes closed it: M1 is longer (0.25 um), so its output resistance of about 50 kOhm no longer sets
+the gain, and small, because its drain is the node whose capacitance costs the most margin (20 fF more at b cost
+1.2 degrees, the same at x or 100 fF at ``in`` almost nothing). M6 keeps the 1 um length of the pbias reference:
+at 0.5 um the copied current spread from 46 to 112 uA over the corners. M3 is 60 um wide, which lowers x at
+injector code 7 and gives back the headroom of M6 that a smaller M1 costs through a higher ``in``.
 
 Dark level and DAC step
 -----------------------
