@@ -1,10 +1,12 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+MAGIC ?= magic
 CONFIG := signoff/bioisolink.toml
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 include Makefile.seq
 
-.PHONY: all deps gmid stimulus eye test pytest signoff clean
+.PHONY: all deps gmid stimulus eye layout test pytest signoff clean
 
 all: seq stimulus
 
@@ -25,6 +27,12 @@ eye: deps build/prbs/prbs7.inc
 	$(SIGNOFF) sim $(CONFIG) prbs --corner tt
 	$(PYTHON) -m bioisolink.plot eye build/signoff/bioisolink.sim.prbs/spec/prbs/tt/prbs.txt \
 		--stimulus benches/prbs7.inc --vdd 1.8 --out doc/plots/eye_tt.png
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/amp_core.tcl \
+		</dev/null >magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
