@@ -18,9 +18,4 @@ XCC vss n1 vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=1 AD=3.48 AS=3.48 PD=24.5
 * RA || RB is about 3.9 kOhm. The divider puts 0.6 V of the supply on out
 XRA out vss vss sky130_fd_pr__res_high_po W=1.41 L=25
 XRB vdd out vss sky130_fd_pr__res_high_po W=1.41 L=52
-
-* wire loads, estimated
-Cw_n1 n1 vss 5f
-Cw_g g vss 5f
-Cw_out out vss 10f
 .ends

@@ -1,0 +1,88 @@
+mirror loop margin of the drawn mirror stage, tian probe at the gate of m10
+.include ../spice/rgc_input.spice
+.include ../spice/bias_dist.spice
+.include ../spice/trim_dac.spice
+.include ../spice/injector.spice
+.include ../spice/strongarm.spice
+.include ../spice/window_comparator.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+
+* photodiode, with a dc photocurrent for the operating point
+ipd in 0 dc 0
+cpd in 0 1p
+
+* front end wired as in afe, with the mirror loop opened at the gate of m10
+xbias iref nbias pbias vdd 0 bias_dist
+xrgc in in n1 nbias pbias vdd 0 rgc_input
+xmirror n1 sense out nbias vdd 0 mirror_stage
+xdac t0 t1 t1 t0 out pbias vdd 0 trim_dac
+xinj 0 0 0 in nbias vdd 0 injector
+vi sense n1 dc 0 ac 0
+ii 0 n1 dc 0 ac 0
+
+* trim code 6 and idle comparator load
+vt0 t0 0 0
+vt1 t1 0 {vdd}
+vthm vm 0 0.97
+vthh vh 0 1.085
+rthm vm vthm 1k
+rthh vh vthh 1k
+rclk 0 clk 50
+ren 0 en_hi 1k
+xwc out vthm vthh clk en_hi data above vdd 0 window_comparator
+cout out 0 30f
+
+.control
+let pm_worst = 180
+alter ipd dc=0
+alter vi acmag=1
+ac dec 40 1e5 20e9
+alter vi acmag=0
+alter ii acmag=1
+ac dec 40 1e5 20e9
+alter ii acmag=0
+let tv = -ac1.v(n1)/ac1.v(sense)
+let iw = -i(vi)
+let ti = (1-iw)/iw
+let loop_gain = (tv*ti-1)/(tv+ti+2)
+let gain_db = db(loop_gain)
+let phase_deg = 180/pi*cph(loop_gain)
+meas ac dc_gain_db_mir0 find gain_db at=1e5
+meas ac peak_db_mir0 max gain_db
+if peak_db_mir0 > 0
+  meas ac crossover_mir0 when gain_db=0 fall=1
+  meas ac phase_mir0 find phase_deg when gain_db=0 fall=1
+  let margin_mir0 = 180 + phase_mir0
+else
+  let margin_mir0 = 180
+end
+let pm_worst = min(pm_worst, margin_mir0)
+alter ipd dc=40u
+alter vi acmag=1
+ac dec 40 1e5 20e9
+alter vi acmag=0
+alter ii acmag=1
+ac dec 40 1e5 20e9
+alter ii acmag=0
+let tv = -ac3.v(n1)/ac3.v(sense)
+let iw = -i(vi)
+let ti = (1-iw)/iw
+let loop_gain = (tv*ti-1)/(tv+ti+2)
+let gain_db = db(loop_gain)
+let phase_deg = 180/pi*cph(loop_gain)
+meas ac dc_gain_db_mir40 find gain_db at=1e5
+meas ac peak_db_mir40 max gain_db
+if peak_db_mir40 > 0
+  meas ac crossover_mir40 when gain_db=0 fall=1
+  meas ac phase_mir40 find phase_deg when gain_db=0 fall=1
+  let margin_mir40 = 180 + phase_mir40
+else
+  let margin_mir40 = 180
+end
+let pm_worst = min(pm_worst, margin_mir40)
+let pm_deg = pm_worst
+print pm_deg
+.endc
