@@ -1,12 +1,14 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 MAGIC ?= magic
+KLAYOUT ?= klayout
 CONFIG := signoff/bioisolink.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 include Makefile.seq
 
-.PHONY: all deps gmid stimulus eye layout test pytest signoff clean
+.PHONY: all deps gmid stimulus eye layout layout-plot test pytest signoff clean
 
 all: seq stimulus
 
@@ -34,14 +36,23 @@ layout:
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/amp_core.tcl \
 		</dev/null >magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
 
+layout-plot: layout
+	$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/layout/mirror_stage.gds \
+		-rd png=doc/plots/mirror_stage_layout.png
+
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/seq/selftest_seq.spice build/prbs/prbs7.inc
-	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
-	@echo "--- signoff/pending"
-	@cat signoff/pending
-	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
+signoff: build/seq/selftest_seq.spice build/prbs/prbs7.inc layout
+	@status=0; \
+	for config in $(CONFIGS); do \
+		log=build/signoff.$$(basename $$config .toml).log; \
+		$(SIGNOFF) run $$config | tee $$log; \
+		tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
+	echo "--- signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
 
 test: pytest signoff
 
