@@ -73,8 +73,10 @@ alter vj2 dc=vsup
 op
 let sat_m3_mv = 1e3*(v(xafe.n1)-v(in)-@m.xafe.xrgc.xm3.msky130_fd_pr__nfet_01v8[vdsat])
 let sat_m6_mv = 1e3*(v(vdd)-v(xafe.xrgc.x)-abs(@m.xafe.xrgc.xm6.msky130_fd_pr__pfet_01v8[vdsat]))
-let sat_m8_mv = 1e3*(v(vdd)-v(xafe.n1)-abs(@m.xafe.xmirror.xm8.msky130_fd_pr__pfet_01v8[vdsat]))
-let sat_m9_mv = 1e3*(v(vdd)-v(out)-abs(@m.xafe.xmirror.xm9.msky130_fd_pr__pfet_01v8[vdsat]))
+* mirror_stage is simulated as extracted, where m8 and m9 are fingers under other names, so only their
+* source-drain voltages can be printed
+let vsd_m8_mv = 1e3*(v(vdd)-v(xafe.n1))
+let vsd_m9_mv = 1e3*(v(vdd)-v(out))
 let out_code7_v = v(out)
-print sat_m3_mv sat_m6_mv sat_m8_mv sat_m9_mv out_code7_v
+print sat_m3_mv sat_m6_mv vsd_m8_mv vsd_m9_mv out_code7_v
 .endc
