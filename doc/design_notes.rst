@@ -135,3 +135,74 @@ The mirror's current gain is T/(1+T) of its own loop, about 0.97 at a loop gain 
 x, and taken as a plain Miller term it put Z_in off by 6% near 500 MHz, so ``bioisolink.rgc`` keeps both paths.
 The gm of the kit's model sits behind the diffusion resistance, 1 to 4% high in strong inversion, so the tables
 refer gm to the terminals.
+
+Layout of mirror_stage
+----------------------
+
+``make layout`` draws the block with the kit's Magic generators (``layout/amp_core.tcl``), and
+``signoff run signoff/mirror_stage.toml`` judges it. The figures below come from that run and from ``signoff sim``
+of the ``ac`` and ``mirror`` benches, with the extracted block (capacitance only) in the whole front end.
+
+M8 and M9 share one row of ten fingers, D 9 8 8 9 9 8 8 9 D, so both centroids sit on the middle of the row. Each
+M9 end finger has a drain of its own next to a dummy. M10 sits in a deep n-well ring on vdd, with its p-well ring
+on ``g``. The cell is 918 um2.
+
+Dummies that LVS keeps
+~~~~~~~~~~~~~~~~~~~~~~
+
+The first dummies had their gate on vdd, and either both diffusions on ``out`` or the outer one on vdd. Netgen
+kept them as one more pfet_01v8 and the match failed. Only a device whose drain, gate and source share one net
+is dropped. The bottom gate contact of each dummy is now joined in met1 to its outer column, which carries the
+net of the inner column (``out``).
+
+Guard-ring contacts at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With mcon on all four sides of the generator's guard rings (``viagt``, ``viagb``, ``viagl`` and ``viagr`` at
+100), the strips met at the corners and gave 32 mcon spacing errors (ct.2, mcon.2) and met1 width errors (m1.1)
+in both decks. The rings are now drawn with li only, and a net joins a ring through one short strap in the middle
+of a side.
+
+Junction area counted twice on out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic gives one dummy, whose source and drain are both ``out``, the whole diffusion area of ``out`` as its source
+(AS = 5.8 um2, PS = 42.9 um) on top of the shares of the M9 fingers. The extracted ``out`` therefore carries about
+4 um2 of junction twice. This is not corrected, so the simulated bandwidth is pessimistic.
+
+=============================================================  =========
+Extracted netlist at tt (``ac`` bench)                         bw_mhz
+=============================================================  =========
+as extracted                                                   257.1
+dummy source area set to its own column                        262.5
+dummies removed                                                271.4
+extracted wire capacitors removed                              276.2
+schematic without the estimated wire loads                     290.9
+=============================================================  =========
+
+The dummies on ``out`` cost about 9 MHz, and the wiring (94 fF over the block) about 15 MHz. With the order
+D 8 9 9 8 8 9 9 8 D the dummies would sit on ``n1``, where CC dominates, but no single finger of M9 would then
+have a drain of its own.
+
+Isolated p-well on g
+~~~~~~~~~~~~~~~~~~~~
+
+The p-well of M10 over the deep n-well gives 21 fF from ``g`` to vdd, against the 5 fF to vss that the schematic
+estimated for the whole node. The mirror loop keeps its margin (64.8 degrees at tt, against 66.4 on the
+schematic without wire loads).
+
+Device probes after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once mirror_stage has its layout key in ``signoff/bioisolink.toml``, M8 and M9 are fingers under Magic's names,
+and the ``ac`` bench failed on ``@m.xafe.xmirror.xm8...[vdsat]`` (no such device). It now prints the source-drain
+voltages of M8 and M9 at code 7 (``vsd_m8_mv``, ``vsd_m9_mv``). The circuit fault ``m9_half_width`` patched the
+schematic and no longer reached the simulation, so it now wires the shared drain of two M9 fingers to vdd in the
+layout. ``zt_dc`` is then 65.0, 66.0 and 63.5 dBOhm at tt, slow_cold and fast_hot.
+
+Magic's exit status
+~~~~~~~~~~~~~~~~~~~
+
+Magic ends with status 0 when a Tcl error stops a script, which would leave an old or missing GDS behind a
+passing make target. ``layout/amp_core.tcl`` catches the error and exits with 1, and ``make layout`` empties
+``build/layout`` first.

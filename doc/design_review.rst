@@ -20,7 +20,7 @@ the schematic sign-off run (``make test``) unless another run is named.
      - high
      - M8's diode is level-shifted by the follower M10 with its sink M11, with CC on ``n1`` for the new loop.
        M10 sits in an isolated p-well so that the shift holds at the fast corner too.
-     - ``ac`` prints the margins of M3, M6, M8 and M9 at injector code 7. ``mirror`` holds mirror_loop_pm at
+     - ``ac`` prints the margins of M3 and M6 and the source-drain voltages of M8 and M9 at injector code 7. ``mirror`` holds mirror_loop_pm at
        every corner. ``python3 -m bioisolink.headroom`` prints the stacks from the gm/ID tables.
    * - DR2
      - Slow corner, M3 at 80 uA. Body effect puts node x near 1.4 V and squeezes M6, and a slow M2 drives DC

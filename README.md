@@ -24,15 +24,15 @@ through R1, M2 is a PMOS level-shift follower and M3 is the combined CS/CG devic
 The current of M3 reaches a level-shifted PMOS mirror (M8, M9, follower M10 with sink M11, compensation CC), and
 M9 copies it into a poly load (RA to vss, RB to vdd) that sets both the transimpedance and, with the DAC, the dark
 level of `out` (0.9 V). Light raises `out` by about 3.5 kOhm times the photocurrent. Every analog block is a
-hand-written SPICE subcircuit in `spice/` on nfet_01v8, pfet_01v8 and res_high_po, with junction areas and
-estimated wire loads. The sequencer is SystemVerilog in `rtl/`, synthesised to sky130_fd_sc_hd cells, and its
+hand-written SPICE subcircuit in `spice/` on nfet_01v8, pfet_01v8 and res_high_po, with junction areas, and with
+estimated wire loads until the block is drawn. The sequencer is SystemVerilog in `rtl/`, synthesised to sky130_fd_sc_hd cells, and its
 transistors are simulated with the rest.
 
 ## Results
 
-Every figure below comes from the sign-off run of `make test` (`signoff run signoff/bioisolink.toml`) on the
-schematics, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff,
-1.98 V, 85 C, low R and C). No block is drawn yet, so no figure comes from an extracted layout.
+Every figure below comes from the sign-off run of `signoff run signoff/bioisolink.toml` on the schematics, made
+before mirror_stage was drawn, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and
+fast_hot (ff, 1.98 V, 85 C, low R and C). The figures of the drawn mirror stage are under Layout.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -91,29 +91,53 @@ enables latch B (`en_hi`) and sets the injector to codes 0, 4 and 7 in turn. For
 samples `data` and `above` on 4 cycles, which must read (0, 0), (1, 0) and (1, 1). `st_done` then rises, and
 `st_pass` is high only if all twelve samples matched. Outside self-test the injector is off and latch B is idle.
 
+## Layout
+
+mirror_stage is drawn, and rgc_input is not. `make layout` runs `layout/amp_core.tcl` in Magic, which places the
+kit's device generators by hand and writes `build/layout/mirror_stage.gds`. M8 and M9 share one row of ten
+fingers in the order D 9 8 8 9 9 8 8 9 D, with the dummies (D) shorted to `out`. M10 sits in a deep n-well ring on
+vdd, with its own p-well ring on `g`. The n-well ring of the mirror row is on vdd, and every other ring is on vss.
+
+![mirror_stage layout](doc/plots/mirror_stage_layout.png)
+
+`signoff run signoff/mirror_stage.toml` ends in SIGNOFF PASS: no DRC error in the KLayout deck or in Magic, an
+LVS match of 7 devices and 6 ports, and 94 fF of extracted wiring. The layout fault (one finger of M9 wired as
+M8) is caught by LVS.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| area | 918 um2 | | |
+| mirror loop phase margin, 0 and 40 uA, drawn block alone (`mirror_stage.toml`) | 64.8 | 62.1 | 69.8 |
+
+`signoff/bioisolink.toml` simulates the extracted mirror_stage in every row. `signoff sim` at tt gives a DC
+transimpedance of 70.9 dBOhm (70.8 on the schematic), a bandwidth of 257 MHz (277) and a mirror loop margin of
+64.8 degrees (66.2). The whole receiver sign-off has not been run on the extracted block.
+
 ## Use
 
 Two commands set up and check a fresh clone:
 
 ```
 make eye     # the receiver's PRBS7 eye at the typical corner, into doc/plots/eye_tt.png
-make test    # the Python tests, then the whole sign-off, then the pending list
+make test    # the Python tests, the layout, every configuration in signoff/, then the pending list
 ```
 
-The project needs the sign-off command `signoff`, which is installed on the design machines with ngspice, Yosys
-and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
+The project needs the sign-off command `signoff`, which is installed on the design machines with ngspice, Yosys,
+Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that everything that failed stands in `signoff/pending` with its reason, and `make test` prints that list.
 `make gmid` writes the gm/ID tables of the kit's devices into `build/gmid`, and `python3 -m bioisolink.headroom`
 prints the slow-corner stacks from them. `make seq` rebuilds the sequencer netlist `spice/selftest_seq.spice`,
-and `make stimulus` rebuilds the PRBS7 source `benches/prbs7.inc`. Both are generated and committed.
+and `make stimulus` rebuilds the PRBS7 source `benches/prbs7.inc`. Both are generated and committed, as is the layout
+plot of `make layout-plot`. The GDS stays in `build/layout`.
 
 | Folder | Contents |
 |---|---|
 | spice | one subcircuit a block, and the levels afe, window_comparator and receiver |
 | benches | ngspice decks of the sign-off benches |
 | rtl, scripts | the sequencer and its synthesis |
+| layout | the layout script of the amplifier core and its plot |
 | bioisolink | gm/ID tables, the RGC equations, the eye measurement and the plots |
-| signoff | the configuration, the locked limits and the pending list |
+| signoff | the configurations, the locked limits and the pending list |
 | tests | pytest tests, test inputs (cases) and planted faults |
 | doc | design notes, the design-review table and plots |
 | runs | records of runs outside CI |
