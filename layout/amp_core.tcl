@@ -58,16 +58,25 @@ proc pin {name layer x0 y0 x1 y1} {
 }
 
 # kit generator in a cell of its own; returns the half size of the cell and of the guard ring's centre line
+# and keeps a MOS cell's kind, w, l, nf and finger pitch in ::mos(cell)
 proc device {cell kind params} {
     cellname create $cell
     load $cell
-    sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $params]
+    set params [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $params]
+    sky130::sky130_fd_pr__${kind}_draw $params
     select top cell
     set cell_box [select bbox]
     select area li
     set li_box [select bbox]
+    select area m1
+    set m1_box [select bbox]
     select clear
-    lassign [lmap v [concat $cell_box $li_box] {magic::i2u $v}] x0 y0 x1 y1 lx0 ly0 lx1 ly1
+    lassign [lmap v [concat $cell_box $li_box $m1_box] {magic::i2u $v}] x0 y0 x1 y1 lx0 ly0 lx1 ly1 mx0 - mx1 -
+    if {[string match *fet* $kind]} {
+        # the pitch comes from the met1 over the outer columns, because short gates stretch it
+        dict with params {}
+        set ::mos($cell) [list kind $kind w $w l $l nf $nf pitch [expr {($mx1 - $mx0 - 0.23) / $nf}]]
+    }
     list $x1 $y1 [expr {$lx1 - 0.085}] [expr {$ly1 - 0.085}]
 }
 
@@ -76,11 +85,19 @@ proc place {cell x y {angle 0}} {
     getcell $cell $angle child 0 0 parent [um $x] [um $y]
 }
 
-# finger geometry of the kit's MOS generator
-proc pitch {l} {expr {max($l, 0.185) + 0.29}}
-proc column {x nf l k} {expr {$x + ($k - $nf / 2.0) * [pitch $l]}}
-proc finger {x nf l j} {expr {$x + ($j - ($nf - 1) / 2.0) * [pitch $l]}}
-proc gate_y {kind w} {expr {$w / 2.0 + [dict get {pfet_01v8 0.32 nfet_01v8 0.275} $kind]}}
+# finger geometry of a MOS cell placed with its centre at x
+proc column {cell x k} {
+    dict with ::mos($cell) {}
+    expr {$x + ($k - $nf / 2.0) * $pitch}
+}
+proc finger {cell x j} {
+    dict with ::mos($cell) {}
+    expr {$x + ($j - ($nf - 1) / 2.0) * $pitch}
+}
+proc gate_y {cell} {
+    dict with ::mos($cell) {}
+    expr {$w / 2.0 + [dict get {pfet_01v8 0.32 nfet_01v8 0.275} $kind]}
+}
 
 proc alternate {nf even odd} {
     for {set k 0} {$k <= $nf} {incr k} {lappend nets [expr {$k % 2 ? $odd : $even}]}
@@ -88,23 +105,21 @@ proc alternate {nf even odd} {
 }
 
 # MOS placed at x y: via1 from each diffusion column to the m2 track of its net (tracks: net and height)
-proc mos {cell x y params nets tracks} {
+proc mos {cell x y nets tracks} {
     place $cell $x $y
-    set nf [dict get $params nf]
-    set l [dict get $params l]
-    for {set k 0} {$k <= $nf} {incr k} {
+    for {set k 0} {$k < [llength $nets]} {incr k} {
         set net [lindex $nets $k]
-        if {[dict exists $tracks $net]} {via1 [column $x $nf $l $k] [dict get $tracks $net]}
+        if {[dict exists $tracks $net]} {via1 [column $cell $x $k] [dict get $tracks $net]}
     }
 }
 
-# m1 bar over the top gate contacts of fingers first to last, via1 at the last; returns that point
-proc gate_bar {x y kind params first last} {
-    dict with params {}
-    set bar_y [expr {$y + [gate_y $kind $w]}]
-    set x0 [finger $x $nf $l $first]
-    set x1 [finger $x $nf $l $last]
-    set half [expr {max($l, 0.5) / 2 - 0.02}]
+# m1 bar over the top (side 1) or bottom (side -1) gate contacts of fingers first to last, via1 at the last;
+# returns that point. Gates shorter than 0.26 um have their contacts on alternate sides and need both bars
+proc gate_bar {cell x y first last {side 1}} {
+    set bar_y [expr {$y + $side * [gate_y $cell]}]
+    set x0 [finger $cell $x $first]
+    set x1 [finger $cell $x $last]
+    set half [expr {max([dict get $::mos($cell) l] / 2 - 0.02, 0.145)}]
     rect m1 [expr {$x0 - $half}] [expr {$bar_y - 0.115}] [expr {$x1 + $half}] [expr {$bar_y + 0.115}]
     via1 $x1 $bar_y
     list $x1 $bar_y
@@ -129,8 +144,8 @@ proc mirror_stage {} {
     set m89 [concat $mirror_m89 nf [llength $gates]]
     set nf89 [dict get $m89 nf]
     set w89 [dict get $m89 w]
-    set l89 [dict get $m89 l]
-    set ncc [dict get $mirror_cc w]
+    set nf10 [dict get $mirror_m10 nf]
+    set nf11 [dict get $mirror_m11 nf]
     set lcc [dict get $mirror_cc l]
 
     # devices
@@ -195,7 +210,7 @@ proc mirror_stage {} {
     # m11, its ring joined to the resistor ring
     set vss_y [expr {$y1 - 1.4}]
     set g_y [expr {$y1 + 1.4}]
-    mos mirror_stage_m11 $x10 $y1 $mirror_m11 [alternate [dict get $mirror_m11 nf] vss g] [list vss $vss_y g $g_y]
+    mos mirror_stage_m11 $x10 $y1 [alternate $nf11 vss g] [list vss $vss_y g $g_y]
     track $vss_y [expr {$x10 - $rx11 - 0.2}] [expr {$x10 + $rx11 - 0.5}]
     tap [expr {$x10 - $rx11}] $vss_y v
     via1 [expr {$x10 - $rx11}] $vss_y
@@ -203,7 +218,7 @@ proc mirror_stage {} {
     via2 $g_lane $g_y
     tap $x10 [expr {$y1 - $ry11}] h
     rect m1 [expr {$x10 - 0.3}] $ring_y1 [expr {$x10 + 0.3}] [expr {$y1 - $ry11}]
-    lassign [gate_bar $x10 $y1 nfet_01v8 $mirror_m11 0 [expr {[dict get $mirror_m11 nf] - 1}]] x y
+    lassign [gate_bar mirror_stage_m11 $x10 $y1 0 [expr {$nf11 - 1}]] x y
     track $y $x $right 0.15
     pin nbias m2 [expr {$right - 0.4}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
 
@@ -215,7 +230,7 @@ proc mirror_stage {} {
             [expr {$x89 + 0.3}] [expr {$y1 + $side * $rxcc}]
     }
     rect m1 [expr {$x89 - 0.3}] $ring_y1 [expr {$x89 + 0.3}] [expr {$y1 - $rxcc}]
-    set pad_cc [expr {$x89 - [gate_y nfet_01v8 $ncc]}]
+    set pad_cc [expr {$x89 - [gate_y mirror_stage_cc]}]
     via1 $pad_cc $y1
     track $y1 [expr {$n1_left - 0.2}] [expr {$pad_cc + 0.2}]
     via2 $n1_left $y1
@@ -223,7 +238,7 @@ proc mirror_stage {} {
     # m10 in deep n-well, its p-well ring on g
     set vdd_y [expr {$y2 - 1.4}]
     set g_y [expr {$y2 + 1.4}]
-    mos mirror_stage_m10 $x10 $y2 $mirror_m10 [alternate [dict get $mirror_m10 nf] vdd g] [list vdd $vdd_y g $g_y]
+    mos mirror_stage_m10 $x10 $y2 [alternate $nf10 vdd g] [list vdd $vdd_y g $g_y]
     lassign [isolate $x10 $y2 $rx10 $ry10 $dnwell_margin] dx dy rail_y
     track $vdd_y [expr {$x10 - $rx10 + 0.5}] [expr {$vdd_right + 0.2}]
     via2 $vdd_right $vdd_y
@@ -231,7 +246,7 @@ proc mirror_stage {} {
     tap [expr {$x10 - $rx10}] $g_y v
     via1 [expr {$x10 - $rx10}] $g_y
     via2 $g_lane $g_y
-    lassign [gate_bar $x10 $y2 nfet_01v8 $mirror_m10 0 [expr {[dict get $mirror_m10 nf] - 1}]] x y
+    lassign [gate_bar mirror_stage_m10 $x10 $y2 0 [expr {$nf10 - 1}]] x y
     track $y $x $right 0.15
     pin sense m2 [expr {$right - 0.4}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
 
@@ -239,8 +254,8 @@ proc mirror_stage {} {
     set y_vdd [expr {$y2 - 1.4}]
     set y_n1 $y2
     set y_out [expr {$y2 + 1.4}]
-    mos mirror_stage_m89 $x89 $y2 $m89 $nets [list vdd $y_vdd n1 $y_n1 out $y_out]
-    set row_x1 [expr {[column $x89 $nf89 $l89 $nf89] + 0.2}]
+    mos mirror_stage_m89 $x89 $y2 $nets [list vdd $y_vdd n1 $y_n1 out $y_out]
+    set row_x1 [expr {[column mirror_stage_m89 $x89 $nf89] + 0.2}]
     foreach {y x} [list $y_vdd $vdd_left $y_n1 $n1_left $y_out $out_left] {
         track $y [expr {$x - 0.2}] $row_x1
         via2 $x $y
@@ -248,16 +263,16 @@ proc mirror_stage {} {
     tap [expr {$x89 - $rx89}] $y_vdd v
     via1 [expr {$x89 - $rx89}] $y_vdd
     set active [lsearch -all -not $gates D]
-    lassign [gate_bar $x89 $y2 pfet_01v8 $m89 [lindex $active 0] [lindex $active end]] x y
+    lassign [gate_bar mirror_stage_m89 $x89 $y2 [lindex $active 0] [lindex $active end]] x y
     track $y $x [expr {$g_lane + 0.2}] 0.15
     via2 $g_lane $y
     lane $g_lane [expr {$y1 + 1.2}] [expr {$y + 0.2}]
 
     # dummies shorted: bottom gate contact joined to the outer column, which carries the inner net
-    set pad_y [expr {$y2 - [gate_y pfet_01v8 $w89]}]
+    set pad_y [expr {$y2 - [gate_y mirror_stage_m89]}]
     foreach j [lsearch -all $gates D] {
-        set xf [finger $x89 $nf89 $l89 $j]
-        set xk [column $x89 $nf89 $l89 [expr {$j == 0 ? 0 : $nf89}]]
+        set xf [finger mirror_stage_m89 $x89 $j]
+        set xk [column mirror_stage_m89 $x89 [expr {$j == 0 ? 0 : $nf89}]]
         rect m1 [expr {$xk - 0.115}] [expr {$pad_y - 0.115}] [expr {$xk + 0.115}] [expr {$y2 - $w89 / 2}]
         rect m1 [expr {min($xk, $xf) - 0.115}] [expr {$pad_y - 0.115}] [expr {max($xk, $xf) + 0.115}] [expr {$pad_y + 0.115}]
     }
