@@ -40,6 +40,32 @@ xafe in out iref inj0 inj1 inj2 trim0 trim1 trim2 trim3 vdd 0 afe
 xwc out vthm vthh clk en_hi data above vdd 0 window_comparator
 cout out 0 30f
 
+* operating-point replicas
+* A drawn block is simulated as its extracted netlist, whose devices carry no schematic names. Each replica
+* copies the terminal voltages of one signal-path device and reports its saturation voltage, and it draws
+* its current from its own sources, not from the front end.
+.subckt nfet_replica d g s b w=1 l=1 nf=1
+egate rg 0 g s 1
+edrain rd 0 d s 1
+ebody rb 0 b s 1
+xm rd rg 0 rb sky130_fd_pr__nfet_01v8 W={w} L={l} nf={nf}
+.ends
+.subckt pfet_replica d g s b w=1 l=1 nf=1
+egate rg 0 g s 1
+edrain rd 0 d s 1
+ebody rb 0 b s 1
+xm rd rg 0 rb sky130_fd_pr__pfet_01v8 W={w} L={l} nf={nf}
+.ends
+xrep1 xafe.xrgc.b in 0 0 nfet_replica w=36 l=0.25 nf=9
+xrep2 xafe.xrgc.x xafe.xrgc.x xafe.xrgc.b xafe.xrgc.b nfet_replica w=90 l=0.15 nf=18
+xrep3 xafe.n1 xafe.xrgc.x in in nfet_replica w=60 l=0.15 nf=15
+xrep4 in xafe.nbias 0 0 nfet_replica w=16 l=1 nf=4
+xrep6 xafe.xrgc.x xafe.pbias vdd vdd pfet_replica w=120 l=1 nf=24
+xrep8 xafe.n1 xafe.xmirror.g vdd vdd pfet_replica w=16 l=0.5 nf=4
+xrep9 out xafe.xmirror.g vdd vdd pfet_replica w=16 l=0.5 nf=4
+xrep10 vdd xafe.n1 xafe.xmirror.g xafe.xmirror.g nfet_replica w=32 l=1 nf=8
+xrep11 xafe.xmirror.g xafe.nbias 0 0 nfet_replica w=24 l=1 nf=6
+
 .control
 let zt_worst = 1e3
 let bw_worst = 1e12
@@ -81,15 +107,15 @@ foreach injecting 1 0
     alter vj2 dc=0
   end
   op
-  let margin_m1 = v(xafe.xrgc.b)-@m.xafe.xrgc.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin_m2 = v(xafe.xrgc.x)-v(xafe.xrgc.b)-@m.xafe.xrgc.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin_m3 = v(xafe.n1)-v(in)-@m.xafe.xrgc.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin_m4 = v(in)-@m.xafe.xrgc.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin_m6 = v(vdd)-v(xafe.xrgc.x)-abs(@m.xafe.xrgc.xm6.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin_m8 = v(vdd)-v(xafe.n1)-abs(@m.xafe.xmirror.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin_m9 = v(vdd)-v(out)-abs(@m.xafe.xmirror.xm9.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin_m10 = v(vdd)-v(xafe.xmirror.g)-@m.xafe.xmirror.xm10.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin_m11 = v(xafe.xmirror.g)-@m.xafe.xmirror.xm11.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin_m1 = v(xafe.xrgc.b)-@m.xrep1.xm.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin_m2 = v(xafe.xrgc.x)-v(xafe.xrgc.b)-@m.xrep2.xm.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin_m3 = v(xafe.n1)-v(in)-@m.xrep3.xm.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin_m4 = v(in)-@m.xrep4.xm.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin_m6 = v(vdd)-v(xafe.xrgc.x)-abs(@m.xrep6.xm.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin_m8 = v(vdd)-v(xafe.n1)-abs(@m.xrep8.xm.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin_m9 = v(vdd)-v(out)-abs(@m.xrep9.xm.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin_m10 = v(vdd)-v(xafe.xmirror.g)-@m.xrep10.xm.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin_m11 = v(xafe.xmirror.g)-@m.xrep11.xm.msky130_fd_pr__nfet_01v8[vdsat]
   let sat_m1_mv = 1e3*margin_m1
   let sat_m2_mv = 1e3*margin_m2
   let sat_m3_mv = 1e3*margin_m3
