@@ -14,10 +14,15 @@ XM11 g nbias vss vss sky130_fd_pr__nfet_01v8 W=24 L=1 nf=6 AD=3.48 AS=4.64 PD=25
 * compensation of the mirror loop, about 200 fF of gate in inversion
 XCC vss n1 vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=1 AD=3.48 AS=3.48 PD=24.58 PS=24.58
 
+* dark-current sink
+* the size of M4 on the same nbias, so it takes back the 40 uA that M9 copies in the dark and the level
+* keeps no share of the reference current
+XM12 out nbias vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 AD=2.32 AS=3.48 PD=17.16 PS=25.74
+
 * load
-* RA || RB is about 3.9 kOhm. The divider puts 0.6 V of the supply on out
-XRA out vss vss sky130_fd_pr__res_high_po W=1.41 L=25
-XRB vdd out vss sky130_fd_pr__res_high_po W=1.41 L=52
+* RA || RB is about 3.96 kOhm, and the divider puts 0.444 of the supply on out
+XRA out vss vss sky130_fd_pr__res_high_po W=1.41 L=29.69
+XRB vdd out vss sky130_fd_pr__res_high_po W=1.41 L=37.5
 
 * wire loads, estimated
 Cw_n1 n1 vss 5f
