@@ -2,6 +2,6 @@
 xbias iref nbias pbias vdd vss bias_dist
 xrgc in in n1 nbias pbias vdd vss rgc_input
 xmirror n1 n1 out nbias vdd vss mirror_stage
-xdac trim0 trim1 trim2 trim3 out pbias vdd vss trim_dac
+xdac trim0 trim1 trim2 trim3 out rset rset pbias vdd vss trim_dac
 xinj inj0 inj1 inj2 in nbias vdd vss injector
 .ends
