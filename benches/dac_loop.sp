@@ -1,0 +1,70 @@
+trim dac converter loop margin, tian probe between rset and sense, codes 0 and 15
+.include ../spice/window_comparator.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+
+* dark photodiode
+ipd in 0 dc 0
+cpd in 0 1p
+
+* front end wired as in afe, with the converter loop opened at the amplifier input
+xbias iref nbias pbias vdd 0 bias_dist
+xrgc in in n1 nbias pbias vdd 0 rgc_input
+xmirror n1 n1 out nbias vdd 0 mirror_stage
+xdac t0 t0 t0 t0 out rset sense pbias vdd 0 trim_dac
+xinj 0 0 0 in nbias vdd 0 injector
+vi sense rset dc 0 ac 0
+ii 0 rset dc 0 ac 0
+
+* trim code and idle comparator load
+vt0 t0 0 0
+vthm vm 0 0.97
+vthh vh 0 1.085
+rthm vm vthm 1k
+rthh vh vthh 1k
+rclk 0 clk 50
+ren 0 en_hi 1k
+xwc out vthm vthh clk en_hi data above vdd 0 window_comparator
+cout out 0 30f
+
+.control
+let pm_worst = 180
+let gain_worst = 1e3
+op
+let vsup = v(vdd)
+set vsup = $&vsup
+foreach code 0 15
+  if $code = 0
+    alter vt0 dc=0
+  else
+    alter vt0 dc=$vsup
+  end
+  alter vi acmag=1
+  ac dec 40 10 10e9
+  let tv = -v(rset)/v(sense)
+  set voltage_plot = $curplot
+  alter vi acmag=0
+  alter ii acmag=1
+  ac dec 40 10 10e9
+  alter ii acmag=0
+  let iw = -i(vi)
+  let ti = (1-iw)/iw
+  let loop_gain = ({$voltage_plot}.tv*ti-1)/({$voltage_plot}.tv+ti+2)
+  let gain_db = db(loop_gain)
+  let phase_deg = 180/pi*cph(loop_gain)
+  meas ac dc_gain find gain_db at=10
+  meas ac crossover when gain_db=0 fall=1
+  meas ac phase find phase_deg when gain_db=0 fall=1
+  let margin = 180 + phase
+  let pm_worst = min(pm_worst, margin)
+  let gain_worst = min(gain_worst, dc_gain)
+  let crossover_mhz = crossover/1e6
+  echo "code $code"
+  print dc_gain crossover_mhz margin
+end
+let pm_deg = pm_worst
+let dc_gain_db = gain_worst
+print pm_deg dc_gain_db
+.endc

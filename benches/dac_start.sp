@@ -1,0 +1,47 @@
+trim dac converter start from a supply ramp, full code
+.include ../spice/afe.spice
+.include ../spice/window_comparator.spice
+
+.param t_ramp=1u t_check=4u
+
+* supply ramp as in the prbs bench
+vdd vdd 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
+iref vdd iref 10u
+
+* trim code 15, injector off, dark photodiode
+et0 t0 0 vdd 0 1
+rt0 t0 trim 1k
+ej0 j0 0 vdd 0 0
+rj0 j0 inj 1k
+ipd in 0 dc 0
+cpd in 0 1p
+xafe in out iref inj inj inj trim trim trim trim vdd 0 afe
+
+* idle comparator load
+vthm vm 0 0.97
+vthh vh 0 1.085
+rthm vm vthm 1k
+rthh vh vthh 1k
+rclk 0 clk 50
+ren 0 en_hi 1k
+xwc out vthm vthh clk en_hi data above vdd 0 window_comparator
+cout out 0 30f
+
+vtcheck tcheck 0 {t_check}
+rtcheck tcheck 0 1meg
+
+.control
+op
+let settled = v(out)
+let tap_settled = v(xafe.xdac.tap)
+set settled = $&settled
+set tap_settled = $&tap_settled
+let check = v(tcheck)
+set check = $&check
+tran 10n $check 0 10n
+meas tran out_check find v(out) at=$check
+meas tran rset_check find v(xafe.rset) at=$check
+let start_error_mv = 1e3*(out_check - $settled)
+let rset_error_mv = 1e3*(rset_check - $tap_settled)
+print start_error_mv rset_error_mv
+.endc
