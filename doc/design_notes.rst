@@ -73,18 +73,81 @@ level partly cancels the corner offsets, and the trim absorbs the rest.
 Dark level and DAC step
 -----------------------
 
-With the planned divider and a 3.55 uA unit the dark level at code 6 was 39 mV high and the step was 11.7 mV at
-tt, because R_eq and the unit current came out lower than budgeted. RB is now 52 um long (a divider of 0.33 of the
-supply, R_eq near 3.9 kOhm) and the unit source is 9.19/1. The steps are 15.7, 15.9 and 14.7 mV at tt, slow and
-fast, and the nominal code 6 is within 11 mV of 0.9 V at every corner. The span is then 219 to 237 mV, so the span
-row stays open, as the budget predicted.
+The dark level of ``out`` is
+
+    V_out = a vdd + (I_M9 - I_M12) R_eq + n I_unit R_eq
+
+with the divider share a = RA/(RA + RB) = 0.443 and R_eq = RA || RB of about 3.96 kOhm. M12 in ``mirror_stage``
+has the size of M4 and sits on the same ``nbias``, so it takes back the 40 uA that M9 copies in the dark, and the
+reference current leaves no share in the level. In ``trim_dac`` an error amplifier holds ``rset`` at the tap
+vdd/8, an NMOS follower passes vdd/(8 Rset) out of a PMOS diode eight units wide, and each unit carries one
+eighth of the diode current. Rset is res_high_po in the width of RA and RB, so the step vdd R_eq/(64 Rset) follows
+the supply and not the resistor corner, and the whole level is close to a fixed share of the supply.
+
+==============================================  ==========  ==========  ==========
+Figure (schematic)                              tt          slow_cold   fast_hot
+==============================================  ==========  ==========  ==========
+largest step (``dac``)                          14.25 mV    12.55 mV    15.78 mV
+span (``dac``)                                  213 mV      188 mV      236 mV
+level after trim, 40 samples (``trim``)         -7.1..7.1   -11.5..5.1  -7.2..8.2
+level at code 6, 40 samples                     -21.7..3.0  -124..-94   82..103
+I_M9 - I_M12 at code 6                          +1.5 uA     -0.7 uA     +5.2 uA
+converter loop margin (``dac_loop``)            78.6 deg    76.4 deg    80.0 deg
+==============================================  ==========  ==========  ==========
+
+The fast corner at 1.62 V trims to -5.9 to 6.3 mV over 40 samples, and the crossings are in
+``runs/crossings/results.txt``. The trim must reach 0.885 V at code 15 on the low supply and stay under 0.915 V at
+code 0 on the high supply for every sample, and the share a is centred between the two. The worst samples sit at
+-11.5 mV (slow_cold, code 15) and +14.0 mV (ff_high_rc, code 0). What remains of I_M9 - I_M12 comes from the
+mirror, where M9 sees a larger V_SD than M8, and from the DC current of R1, and it moves the level by about
+23 mV between the slow and fast transistors. The mismatch over 40 samples is 4 to 6 mV (sigma) at code 0, mostly
+from M8/M9, M12/M4 and the divider, and about 1 mV more at code 15.
+
+With the trim code held, the level follows 0.53 of any supply change (``trim`` at 1.62, 1.8 and 1.98 V with the
+code of 1.8 V: 0.527 at tt, 0.526 at slow_cold and 0.524 at fast_hot). The span row stays open, because a step
+of at most 16 mV at 1.98 V is 13.1 mV at 1.62 V (``runs/trim_span/vdd_scaled_dac.txt``).
+
+The ``dac_loop`` bench opens the converter loop between ``rset`` and ``sense`` with a Tian probe at codes 0 and
+15. The gate capacitor on ``ctl`` sets a crossover near 5 MHz, well below the pole at ``rset``. The code does not
+move the loop, because the unit gates sit behind the filter resistor. The unit gates (about 4.7 pF) and XRF form a
+filter near 350 kHz, as on the bias lines, which keeps the amplifier noise out of ``out`` and lets the level
+settle within the 3 us that the ``prbs`` bench leaves after its ramp. The ``dac_start`` bench ramps the supply over
+1 us at code 15, and at 4 us the level is within 0.3 mV of the operating point at every corner, so the loop has
+no zero-current state. A follower drives Rset rather than a PMOS pass device, because a PMOS gate would sit
+above the sources of the PMOS input pair at the fast corner.
+
+Fixed-current DAC at the crossings
+----------------------------------
+
+The first cut had a = 0.33, M9's 40 uA in the load and 9.19/1 unit sources on ``pbias``. Both the step and the
+current part of the level followed the resistor corner. The ``dac`` and ``trim`` benches at the crossings gave
+steps from 12.1 mV (ss_low_rc) to 19.4 mV (ff_high_rc), 16.04 mV at slow_cold, and a level of -160 mV at code 6
+at ss_low_rc, which the trim could only bring to -51.6 mV at code 15. The fix is the design above.
+
+Mismatch at full code
+---------------------
+
+The first converter had a diode four units wide, 9.19/1 units, an 8/1 input pair and 4/1 loads. At ss_low_rc
+the level at code 15 had a sigma of 7.2 mV over 40 samples against 4.5 mV at code 0, because the diode and the
+offset of the amplifier scale the whole DAC. The diode is now eight units wide, the pair 32/1 and the loads 8/2,
+and the units and the diode are 2 um long. The sigma at code 15 fell to 5.4 mV.
+
+Centre of the trim window
+-------------------------
+
+With a = 0.444 and a largest step of 15.6 mV at fast_hot, one of the 40 samples at ff_high_rc trimmed to
++16.1 mV, while slow_cold kept 3.3 mV of margin. Rset is now 1% shorter (29.88 um) and a is 0.443, so the worst
+samples are -11.5 mV at slow_cold and +14.0 mV at ff_high_rc, and the largest step is 15.78 mV at fast_hot.
 
 Bias filters
 ------------
 
 The bias lines leave ``bias_dist`` through 140 kOhm into 3.4 pF, a corner near 340 kHz rather than the planned
 100 kHz. A 100 kHz corner needs a time constant of 1.6 us, and the ``prbs`` bench would have to settle for about
-10 us after its supply ramp. With 340 kHz the ``noise`` bench gives 81 to 88 nA against the 150 nA limit.
+10 us after its supply ramp. With 340 kHz the ``noise`` bench gave 81 to 88 nA against the 150 nA limit. The DAC
+units now take their gate from the converter's own filter, and ``pbias`` reaches the DAC only as the tail of its
+amplifier. M12 on ``nbias`` cancels most of the reference noise that M4 passes to ``out``, and the bench gives 70
+to 80 nA.
 
 Trim search and the sequencer
 -----------------------------
