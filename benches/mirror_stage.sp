@@ -18,7 +18,7 @@ cpd in 0 1p
 xbias iref nbias pbias vdd 0 bias_dist
 xrgc in in n1 nbias pbias vdd 0 rgc_input
 xmirror n1 sense out nbias vdd 0 mirror_stage
-xdac t0 t1 t1 t0 out pbias vdd 0 trim_dac
+xdac t0 t1 t1 t0 out rset rset pbias vdd 0 trim_dac
 xinj 0 0 0 in nbias vdd 0 injector
 vi sense n1 dc 0 ac 0
 ii 0 n1 dc 0 ac 0

@@ -6,10 +6,12 @@
 set mirror_row {out D out 9 vdd 8 n1 8 vdd 9 out 9 vdd 8 n1 8 vdd 9 out D out}
 set mirror_m89 {w 4 l 0.5}
 set mirror_m10 {w 4 l 1 nf 8}
-set mirror_m11 {w 4 l 1 nf 6}
+# m11 and the sink m12 share one row on nbias and vss: m11 drains to g, m12 to out
+set mirror_sink_row {vss g vss g vss g vss out vss out vss}
+set mirror_m11 {w 4 l 1}
 set mirror_cc  {w 12 l 2 nf 1}
-set mirror_ra  25
-set mirror_rb  52
+set mirror_ra  29.63
+set mirror_rb  37.6
 set res_w      1.41
 
 # grid and primitives
@@ -137,7 +139,7 @@ proc isolate {x y rx ry margin} {
 }
 
 proc mirror_stage {} {
-    global mirror_row mirror_m89 mirror_m10 mirror_m11 mirror_cc mirror_ra mirror_rb res_w
+    global mirror_row mirror_sink_row mirror_m89 mirror_m10 mirror_m11 mirror_cc mirror_ra mirror_rb res_w
 
     set nets [lmap {net gate} $mirror_row {set net}]
     set gates [lrange [lmap {net gate} $mirror_row {set gate}] 0 end-1]
@@ -145,13 +147,14 @@ proc mirror_stage {} {
     set nf89 [dict get $m89 nf]
     set w89 [dict get $m89 w]
     set nf10 [dict get $mirror_m10 nf]
-    set nf11 [dict get $mirror_m11 nf]
+    set nf11 [expr {[llength $mirror_sink_row] - 1}]
+    set m11 [concat $mirror_m11 nf $nf11]
     set lcc [dict get $mirror_cc l]
 
     # devices
     lassign [device mirror_stage_m89 pfet_01v8 $m89] - - rx89 ry89
     lassign [device mirror_stage_m10 nfet_01v8 $mirror_m10] - - rx10 ry10
-    lassign [device mirror_stage_m11 nfet_01v8 $mirror_m11] - - rx11 ry11
+    lassign [device mirror_stage_m11 nfet_01v8 $m11] - - rx11 ry11
     lassign [device mirror_stage_cc nfet_01v8 $mirror_cc] - - rxcc rycc
     lassign [device mirror_stage_ra res_high_po_1p41 [list w $res_w l $mirror_ra guard 0]] - hra
     lassign [device mirror_stage_rb res_high_po_1p41 [list w $res_w l [expr {$mirror_rb / 2.0}] guard 0]] hw hrb
@@ -207,10 +210,14 @@ proc mirror_stage {} {
     sky130::via1_draw
     track $ring_y0 0.2 $right
 
-    # m11, its ring joined to the resistor ring
+    # m11 and m12, their ring joined to the resistor ring
     set vss_y [expr {$y1 - 1.4}]
     set g_y [expr {$y1 + 1.4}]
-    mos mirror_stage_m11 $x10 $y1 [alternate $nf11 vss g] [list vss $vss_y g $g_y]
+    set sink_y [expr {$y1 - 0.7}]
+    mos mirror_stage_m11 $x10 $y1 $mirror_sink_row [list vss $vss_y g $g_y out $sink_y]
+    set sink_x1 [column mirror_stage_m11 $x10 [lindex [lsearch -all $mirror_sink_row out] end]]
+    track $sink_y [expr {$out_left - 0.2}] [expr {$sink_x1 + 0.2}] 0.15
+    via2 $out_left $sink_y
     track $vss_y [expr {$x10 - $rx11 - 0.2}] [expr {$x10 + $rx11 - 0.5}]
     tap [expr {$x10 - $rx11}] $vss_y v
     via1 [expr {$x10 - $rx11}] $vss_y
