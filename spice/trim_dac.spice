@@ -30,7 +30,7 @@ XCC vss ctl vss vss sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 AD=2.9 AS=2.9 PD=20.5
 * than a PMOS pass device leaves ctl one V_GS above the tap at every corner, under the sources of the pair.
 XMF pdiode ctl rset vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 AD=2.9 AS=4.35 PD=21.16 PS=31.74
 * about 7.2 kOhm, in the width of RA and RB, so that the step follows R_eq/Rset and not the resistor corner
-XRC rset vss vss sky130_fd_pr__res_high_po W=1.41 L=29.88
+XRC rset vss vss sky130_fd_pr__res_high_po W=1.41 L=30.18
 * eight units wide at the units' length, so its own mismatch against them is small
 XMD pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 W=147.04 L=2 nf=16 AD=21.32 AS=23.99 PD=151.68 PS=170.64
 
