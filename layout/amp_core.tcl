@@ -12,6 +12,14 @@ set mirror_ra  25
 set mirror_rb  52
 set res_w      1.41
 
+# rgc_input sizes (um)
+set rgc_m1 {w 4 l 0.25 nf 9}
+set rgc_m2 {w 5 l 0.15 nf 18}
+set rgc_m3 {w 4 l 0.15 nf 15}
+set rgc_m4 {w 4 l 1 nf 4}
+set rgc_m6 {w 5 l 1 nf 24}
+set rgc_r1 {w 0.69 l 16}
+
 # grid and primitives
 proc um {v} {format %.3fum [expr {round($v * 200) / 200.0}]}
 
@@ -55,6 +63,12 @@ proc pin {name layer x0 y0 x1 y1} {
     area $x0 $y0 $x1 $y1
     label $name c $layer
     port make
+}
+
+# inner net named for the benches' probes
+proc name {net layer x0 y0 x1 y1} {
+    area $x0 $y0 $x1 $y1
+    label $net c $layer
 }
 
 # kit generator in a cell of its own; returns the half size of the cell and of the guard ring's centre line
@@ -125,15 +139,28 @@ proc gate_bar {cell x y first last {side 1}} {
     list $x1 $bar_y
 }
 
-# deep n-well around the p-well ring (half size rx ry) of an nfet at x y, with contacts along its top side
+# deep n-well over a box, with contacts along its top side; returns the height of those contacts
+proc deep_well {x0 y0 x1 y1} {
+    area $x0 $y0 $x1 $y1
+    sky130::deep_nwell_draw
+    set top [expr {$y1 + 0.03}]
+    strap [expr {$x0 + 0.3}] [expr {$top - 0.085}] [expr {$x1 - 0.3}] [expr {$top + 0.085}]
+    return $top
+}
+
+# deep n-well around the p-well ring (half size rx ry) of an nfet at x y
 proc isolate {x y rx ry margin} {
     set dx [expr {$rx + 0.085 + $margin}]
     set dy [expr {$ry + 0.085 + $margin}]
-    area [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    sky130::deep_nwell_draw
-    set top [expr {$y + $dy + 0.03}]
-    strap [expr {$x - $dx + 0.3}] [expr {$top - 0.085}] [expr {$x + $dx - 0.3}] [expr {$top + 0.085}]
-    list $dx $dy $top
+    list $dx $dy [deep_well [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]]
+}
+
+# m1 bars over the gate contacts on both sides of a short-gate MOS, from x0 to x1
+proc gate_bars {cell x y x0 x1} {
+    foreach side {-1 1} {
+        set bar_y [expr {$y + $side * [gate_y $cell]}]
+        rect m1 $x0 [expr {$bar_y - 0.115}] $x1 [expr {$bar_y + 0.115}]
+    }
 }
 
 proc mirror_stage {} {
@@ -296,8 +323,195 @@ proc mirror_stage {} {
     pin vss m2 0.2 [expr {$ring_y0 - 0.3}] 0.6 [expr {$ring_y0 + 0.3}]
 }
 
+proc rgc_input {} {
+    global rgc_m1 rgc_m2 rgc_m3 rgc_m4 rgc_m6 rgc_r1
+
+    set nf1 [dict get $rgc_m1 nf]
+    set nf2 [dict get $rgc_m2 nf]
+    set nf3 [dict get $rgc_m3 nf]
+    set nf4 [dict get $rgc_m4 nf]
+    set nf6 [dict get $rgc_m6 nf]
+
+    # devices
+    lassign [device rgc_input_m1 nfet_01v8 $rgc_m1] - - rx1 ry1
+    lassign [device rgc_input_m2 nfet_01v8 $rgc_m2] - - rx2 ry2
+    lassign [device rgc_input_m3 nfet_01v8 $rgc_m3] - - rx3 ry3
+    lassign [device rgc_input_m4 nfet_01v8 $rgc_m4] - - rx4 ry4
+    lassign [device rgc_input_m6 pfet_01v8 $rgc_m6] hx6 hy6 rx6 ry6
+    lassign [device rgc_input_r1 res_high_po_0p69 [dict replace $rgc_r1 guard 0]] hw hr
+
+    # floorplan: r1 upright on the left, m1 beside its foot, m4 under m3, m6 across the top.
+    # m2 and m3 share one deep n-well, their p-wells split by an n-well strip. Magic's GDS input merges
+    # p-wells whose taps are 1.1 um apart or less, so the taps keep 0.2 um from the n-well, not 0.13
+    set sense_lane 0.5
+    set res_margin 0.6
+    set tap_space 0.2
+    set strip 0.84
+    set well_inside 1.03
+    set ya 3.4
+    set ring_x0 1.0
+    set xa [expr {$ring_x0 + $res_margin + $hw}]
+    set ring_x1 [expr {$xa + $hw + $res_margin}]
+    set well_x0 [expr {$ring_x1 + 0.8}]
+    set x1 [expr {$ring_x1 + 0.685 + $rx1}]
+    set x2 [expr {$well_x0 + $well_inside + $tap_space + $rx2 + 0.085}]
+    set strip_x0 [expr {$x2 + $rx2 + 0.085 + $tap_space}]
+    set strip_x1 [expr {$strip_x0 + $strip}]
+    set x_lane [expr {($strip_x0 + $strip_x1) / 2}]
+    set x3 [expr {$strip_x1 + $tap_space + $rx3 + 0.085}]
+    set x4 $x3
+    set well_x1 [expr {$x3 + $rx3 + 0.085 + $tap_space + $well_inside}]
+    set well_dy [expr {$ry2 + 0.085 + $tap_space + $well_inside}]
+    set yb [expr {$ya + $ry1 + 0.085 + 0.8 + $well_dy}]
+    set well_y0 [expr {$yb - $well_dy}]
+    set well_y1 [expr {$yb + $well_dy}]
+    set yc [expr {$well_y1 + 0.4 + $hy6}]
+
+    # m6 as far left as r1 allows, with a gate of it over the x lane
+    set pitch6 [dict get $::mos(rgc_input_m6) pitch]
+    set j [expr {int(floor(($x_lane - $ring_x1 - 0.4 - $hx6) / $pitch6 + ($nf6 - 1) / 2.0))}]
+    set x6 [expr {$x_lane - [finger rgc_input_m6 0 $j]}]
+    set right [expr {$x6 + $hx6 + 0.3}]
+    set vdd_lane [expr {$right - 0.6}]
+    set b_lane [column rgc_input_m1 $x1 1]
+    set in_lane [expr {$x3 + $rx3 + 0.6}]
+
+    cellname create rgc_input
+    load rgc_input
+
+    # m2 and m3 in deep n-well
+    set vdd_y [deep_well $well_x0 $well_y0 $well_x1 $well_y1]
+    rect nwell $strip_x0 $well_y0 $strip_x1 $well_y1
+
+    # m2, a diode: drain columns run into both gate bars, sources and p-well ring on b
+    mos rgc_input_m2 $x2 $yb [alternate $nf2 b x] [list b $yb]
+    set gate2 [gate_y rgc_input_m2]
+    for {set k 1} {$k < $nf2} {incr k 2} {
+        set xk [column rgc_input_m2 $x2 $k]
+        rect m1 [expr {$xk - 0.115}] [expr {$yb - $gate2}] [expr {$xk + 0.115}] [expr {$yb + $gate2}]
+    }
+    set bar_x0 [expr {[finger rgc_input_m2 $x2 0] - 0.145}]
+    gate_bars rgc_input_m2 $x2 $yb $bar_x0 [expr {[finger rgc_input_m2 $x2 [expr {$nf2 - 1}]] + 0.145}]
+    tap [expr {$x2 + $rx2}] $yb v
+    via1 [expr {$x2 + $rx2}] $yb
+    track $yb [expr {$b_lane - 0.2}] [expr {$x2 + $rx2 + 0.2}]
+    name b m2 [expr {$x2 - 0.2}] [expr {$yb - 0.3}] [expr {$x2 + 0.2}] [expr {$yb + 0.3}]
+
+    # m3: gate bars joined on the left side of its ring, and to the top bar of m2 across the strip
+    mos rgc_input_m3 $x3 $yb [alternate $nf3 in n1] [list in [expr {$yb - 1.4}] n1 [expr {$yb + 1.4}]]
+    set gate3 [gate_y rgc_input_m3]
+    set join_x0 [expr {$x3 - $rx3 - 0.18}]
+    set join_x1 [expr {[column rgc_input_m3 $x3 0] - 0.33}]
+    gate_bars rgc_input_m3 $x3 $yb $join_x0 [expr {[finger rgc_input_m3 $x3 [expr {$nf3 - 1}]] + 0.145}]
+    rect m1 $join_x0 [expr {$yb - $gate3 - 0.115}] $join_x1 [expr {$yb + $gate2 + 0.115}]
+    rect m1 $bar_x0 [expr {$yb + $gate2 - 0.115}] $join_x1 [expr {$yb + $gate2 + 0.115}]
+    tap [expr {$x3 + $rx3}] [expr {$yb - 1.4}] v
+    via1 [expr {$x3 + $rx3}] [expr {$yb - 1.4}]
+    track [expr {$yb - 1.4}] [expr {[column rgc_input_m3 $x3 0] - 0.2}] $right
+    track [expr {$yb + 1.4}] [expr {[column rgc_input_m3 $x3 1] - 0.2}] $right
+
+    # x from the strip up to m6
+    set via_y [expr {$yb + $gate2 + 0.65}]
+    via1 $x_lane [expr {$yb + $gate2}]
+    rect m2 [expr {$x_lane - 0.15}] [expr {$yb + $gate2}] [expr {$x_lane + 0.15}] $via_y
+    via2 $x_lane $via_y
+    lane $x_lane [expr {$via_y - 0.2}] [expr {$yc - 1.2}]
+    via2 $x_lane [expr {$yc - 1.4}]
+    name x m3 [expr {$x_lane - 0.2}] [expr {$via_y + 0.4}] [expr {$x_lane + 0.2}] [expr {$via_y + 0.8}]
+
+    # m6 across the top, its n-well on the n-well ring of the deep n-well
+    set top_y [expr {$yc + $ry6}]
+    mos rgc_input_m6 $x6 $yc [alternate $nf6 vdd x] [list vdd [expr {$yc + 1.4}] x [expr {$yc - 1.4}]]
+    track [expr {$yc - 1.4}] [expr {[column rgc_input_m6 $x6 1] - 0.2}] [expr {[column rgc_input_m6 $x6 [expr {$nf6 - 1}]] + 0.2}]
+    track [expr {$yc + 1.4}] [expr {[column rgc_input_m6 $x6 0] - 0.2}] [expr {[column rgc_input_m6 $x6 $nf6] + 0.2}]
+    foreach k [list 0 [expr {$nf6 / 2}] $nf6] {
+        set xk [column rgc_input_m6 $x6 $k]
+        rect m2 [expr {$xk - 0.2}] [expr {$yc + 1.4}] [expr {$xk + 0.2}] $top_y
+    }
+    lassign [gate_bar rgc_input_m6 $x6 $yc 0 [expr {$nf6 - 1}] -1] x y
+    track $y $x $right 0.15
+    pin pbias m2 [expr {$right - 0.4}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+
+    # r1 in a ring on vss, b at its foot and sense at its head
+    set ring_y0 [expr {$ya - $ry1}]
+    set yr [expr {$ring_y0 + $res_margin + $hr}]
+    set ring_y1 [expr {$yr + $hr + $res_margin}]
+    set pad [expr {[dict get $rgc_r1 l] / 2 + 1.0}]
+    place rgc_input_r1 $xa $yr
+    area $ring_x0 $ring_y0 $ring_x1 $ring_y1
+    sky130::subconn_guard_draw
+    strap $ring_x0 [expr {$ring_y0 - 0.085}] $ring_x1 [expr {$ring_y0 + 0.085}]
+    via1 $xa [expr {$ya - 1.4}]
+    via1 $xa [expr {$yr + $pad}]
+    track [expr {$yr + $pad}] [expr {$sense_lane - 0.2}] [expr {$xa + 0.2}]
+    via2 $sense_lane [expr {$yr + $pad}]
+
+    # m1, gate bars joined on the left side of its ring (sense)
+    mos rgc_input_m1 $x1 $ya [alternate $nf1 b vss] [list b [expr {$ya - 1.4}] vss [expr {$ya + 1.4}]]
+    set gate1 [gate_y rgc_input_m1]
+    set sense_x0 [expr {$x1 - $rx1 - 0.1}]
+    set sense_x1 [expr {[column rgc_input_m1 $x1 0] - 0.33}]
+    gate_bars rgc_input_m1 $x1 $ya $sense_x0 [expr {[finger rgc_input_m1 $x1 [expr {$nf1 - 1}]] + 0.145}]
+    rect m1 $sense_x0 [expr {$ya - $gate1 - 0.115}] $sense_x1 [expr {$ya + $gate1 + 0.115}]
+    set sense_x [expr {($sense_x0 + $sense_x1) / 2}]
+    via1 $sense_x $ya
+    track $ya 0.2 [expr {$sense_x + 0.2}]
+    via2 $sense_lane $ya
+    lane $sense_lane [expr {$ya - 0.2}] [expr {$yr + $pad + 0.2}]
+    track [expr {$ya - 1.4}] [expr {$xa - 0.2}] [expr {[column rgc_input_m1 $x1 [expr {$nf1 - 1}]] + 0.2}]
+    via2 $b_lane [expr {$ya - 1.4}]
+    via2 $b_lane $yb
+    lane $b_lane [expr {$ya - 1.6}] [expr {$yb + 0.2}]
+    track [expr {$ya + 1.4}] [expr {[column rgc_input_m1 $x1 1] - 0.2}] [expr {$x1 + $rx1 + 0.2}]
+
+    # m4, its drain on in, its gate on nbias
+    mos rgc_input_m4 $x4 $ya [alternate $nf4 vss in] [list vss [expr {$ya - 1.4}] in [expr {$ya + 1.4}]]
+    track [expr {$ya - 1.4}] [expr {$x4 - $rx4 - 0.2}] [expr {$x4 + $rx4 + 0.2}]
+    track [expr {$ya + 1.4}] [expr {[column rgc_input_m4 $x4 1] - 0.2}] [expr {$in_lane + 0.2}]
+    via2 $in_lane [expr {$ya + 1.4}]
+    via2 $in_lane [expr {$yb - 1.4}]
+    lane $in_lane [expr {$ya + 1.2}] [expr {$yb - 1.2}]
+    lassign [gate_bar rgc_input_m4 $x4 $ya 0 [expr {$nf4 - 1}]] x y
+    track $y $x $right 0.15
+    pin nbias m2 [expr {$right - 0.4}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+
+    # vss: source tracks tied to the rings and to the rail under them
+    foreach {x y} [list [expr {$x1 + $rx1}] [expr {$ya + 1.4}] [expr {$x4 - $rx4}] [expr {$ya - 1.4}] \
+            [expr {$x4 + $rx4}] [expr {$ya - 1.4}]] {
+        tap $x $y v
+        via1 $x $y
+        rect m2 [expr {$x - 0.2}] $ring_y0 [expr {$x + 0.2}] $y
+    }
+    foreach {x rx} [list $x1 $rx1 $x4 $rx4] {
+        strap [expr {$x - $rx + 0.3}] [expr {$ring_y0 - 0.085}] [expr {$x + $rx - 0.3}] [expr {$ring_y0 + 0.085}]
+        area [expr {$x - $rx + 0.4}] [expr {$ring_y0 - 0.13}] [expr {$x + $rx - 0.4}] [expr {$ring_y0 + 0.13}]
+        sky130::via1_draw
+    }
+    area [expr {$ring_x0 + 0.3}] [expr {$ring_y0 - 0.13}] [expr {$ring_x1 - 0.3}] [expr {$ring_y0 + 0.13}]
+    sky130::via1_draw
+    track $ring_y0 0.2 $right
+
+    # vdd: rail over the top of the m6 ring, track over the top of the deep n-well, lane between
+    strap [expr {$x6 - $rx6 + 0.3}] [expr {$top_y - 0.085}] [expr {$x6 + $rx6 - 0.3}] [expr {$top_y + 0.085}]
+    area [expr {$x6 - $rx6 + 0.4}] [expr {$top_y - 0.13}] [expr {$x6 + $rx6 - 0.4}] [expr {$top_y + 0.13}]
+    sky130::via1_draw
+    track $top_y 0.2 $right
+    area [expr {$well_x0 + 0.4}] [expr {$vdd_y - 0.13}] [expr {$well_x1 - 0.4}] [expr {$vdd_y + 0.13}]
+    sky130::via1_draw
+    track $vdd_y [expr {$well_x0 + 0.3}] [expr {$vdd_lane + 0.2}]
+    via2 $vdd_lane $vdd_y
+    via2 $vdd_lane $top_y
+    lane $vdd_lane [expr {$vdd_y - 0.2}] [expr {$top_y + 0.2}]
+
+    pin in m2 [expr {$right - 0.4}] [expr {$yb - 1.7}] $right [expr {$yb - 1.1}]
+    pin sense m2 0.2 [expr {$ya - 0.3}] 0.6 [expr {$ya + 0.3}]
+    pin n1 m2 [expr {$right - 0.4}] [expr {$yb + 1.1}] $right [expr {$yb + 1.7}]
+    pin vdd m2 0.2 [expr {$top_y - 0.3}] 0.6 [expr {$top_y + 0.3}]
+    pin vss m2 0.2 [expr {$ring_y0 - 0.3}] 0.6 [expr {$ring_y0 + 0.3}]
+}
+
 # magic ends with status 0 on an error in a script, so report it and exit
-foreach cell {mirror_stage} {
+foreach cell {mirror_stage rgc_input} {
     if {[catch {$cell; load $cell; gds write $cell.gds} problem]} {
         puts stderr "$cell: $problem"
         exit 1
