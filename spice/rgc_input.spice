@@ -23,10 +23,4 @@ XM3 n1 x in in sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=15 AD=9.28 AS=9.28 PD=68.6
 * 40 uA input bias, long for output resistance and low flicker noise
 XM4 in nbias vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 AD=2.32 AS=3.48 PD=17.16 PS=25.74
 
-* wire loads, estimated
-* in carries the photodiode bond and the injector route, and the p-well of M3
-Cw_in in vss 15f
-Cw_b b vss 3f
-Cw_x x vss 3f
-Cw_n1 n1 vss 5f
 .ends
