@@ -37,8 +37,10 @@ layout:
 		</dev/null >magic.log 2>&1 || { tail -n 20 magic.log; exit 1; }
 
 layout-plot: layout
-	$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/layout/mirror_stage.gds \
-		-rd png=doc/plots/mirror_stage_layout.png
+	for cell in mirror_stage rgc_input; do \
+		$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/layout/$$cell.gds \
+			-rd png=doc/plots/$${cell}_layout.png || exit 1; \
+	done
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,5 @@
 # klayout -zz -r layout/plot.py -rd gds=build/layout/mirror_stage.gds -rd png=doc/plots/mirror_stage_layout.png
-# generates the PNG of a cell (doc/plots/mirror_stage_layout.png comes from make layout-plot)
+# generates the PNG of a cell (make layout-plot writes doc/plots/CELL_layout.png)
 import pya
 
 # layer, datatype, colour, dither pattern
