@@ -221,3 +221,67 @@ Magic's exit status
 Magic ends with status 0 when a Tcl error stops a script, which would leave an old or missing GDS behind a
 passing make target. ``layout/amp_core.tcl`` catches the error and exits with 1, and ``make layout`` empties
 ``build/layout`` first.
+
+Layout of rgc_input
+-------------------
+
+``signoff run signoff/rgc_input.toml`` judges the drawn input stage, with the rest of the front end as schematics.
+The figures below come from that run, from ``signoff sim`` of its ``loop`` bench on edited copies of the extracted
+netlist, and from ``signoff sim`` of ``signoff/bioisolink.toml`` with both blocks extracted.
+
+M2 and M3 share one deep n-well on vdd. Each sits in its own p-well ring, M2 on b and M3 on ``in``, and an n-well
+strip splits the two p-wells. The cell is 859 um2.
+
+Two p-wells merged by Magic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut split the p-wells with a strip of the minimum 0.84 um, with the tap rings 0.13 um from the n-well on
+either side. The GDS held two separate p-wells and passed both DRC decks, but LVS found b and ``in`` as one net.
+Magic builds the p-well on GDS input from the taps and n-diffusion grown by 0.13 um and then closed by 0.42 um, so
+it joins two p-wells whose taps are 1.1 um apart or less. The tap rings now keep 0.2 um from the n-well, so the
+taps are 1.24 um apart. At 0.13 and 0.15 um Magic also reported "parent and child disagree on CIF" for NWELL
+when it wrote the GDS, and at 0.2 um it does not.
+
+R1 in two halves
+~~~~~~~~~~~~~~~~
+
+R1 was first drawn as two 8 um halves in series, which LVS merges into the 16 um of the schematic. The kit's model
+gives every segment a head resistance of its own, so R1 came out about 6% higher. The loop gained 0.56 dB of DC
+gain and lost 1.7 degrees of margin at tt. The generator's folded resistor (``snake``, two 8 um segments) extracts
+as one device of 16.99 um, 6% long, so R1 is now one straight segment, upright on the left of the cell. With the
+wiring capacitors removed, the extracted block then gives 54.8, 57.9 and 61.0 degrees at tt, slow_cold and
+fast_hot, against 54.9, 57.5 and 61.3 on the schematic without wire loads.
+
+Where the loop margin goes
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracts 184 fF of wiring. On the nets of the loop it sits mainly between the interleaved source and drain
+columns of M2 and of M3, and between the two p-wells and the deep n-well.
+
+=====  =============  =========================================
+Net    Capacitance    Largest parts
+=====  =============  =========================================
+b      39.2 fF        x 19.9, vdd 10.7, vss 6.1, sense 2.4
+in     28.8 fF        n1 11.6, vdd 9.0, x 4.6
+x      48.6 fF        b 19.9, vdd 14.0, pbias 8.5, in 4.6
+n1     14.0 fF        in 11.6, x 1.5
+sense  8.6 fF         vss 5.9, b 2.4
+=====  =============  =========================================
+
+The RGC loop margin of the drawn block is 52.1, 55.9 and 58.0 degrees at tt, slow_cold and fast_hot, and 54.8,
+57.9 and 61.0 without the wiring. Removing groups of capacitors from the extracted netlist gives the shares below,
+in degrees at the three corners. The capacitance between b and x, which x follows through the diode M2, and the
+rest on x raise the margin a little.
+
+=========================================================  ===================
+Capacitors removed                                         Margin gained
+=========================================================  ===================
+all on b                                                   1.5, 1.2, 1.6
+b to vdd (p-well of M2 over the deep n-well)               0.8, 0.7, 0.9
+all on ``in``                                              1.4, 1.0, 1.3
+``in`` to n1 (source and drain columns of M3)              1.1, 1.0, 1.1
+all on x                                                   -0.5, -0.5, -0.2
+=========================================================  ===================
+
+No device size was changed. In the whole front end the loop margin is 53.4, 56.7 and 59.2 degrees, against 55.7,
+58.0 and 62.0 with the schematic and its former wire estimates, and the peaking rises by 0.35 to 0.38 dB.

@@ -32,7 +32,7 @@ transistors are simulated with the rest.
 
 Every figure below comes from the sign-off run of `signoff run signoff/bioisolink.toml` on the schematics, made
 before mirror_stage was drawn, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and
-fast_hot (ff, 1.98 V, 85 C, low R and C). The figures of the drawn mirror stage are under Layout.
+fast_hot (ff, 1.98 V, 85 C, low R and C). The figures of the drawn blocks are under Layout.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -93,25 +93,54 @@ samples `data` and `above` on 4 cycles, which must read (0, 0), (1, 0) and (1, 1
 
 ## Layout
 
-mirror_stage is drawn, and rgc_input is not. `make layout` runs `layout/amp_core.tcl` in Magic, which places the
-kit's device generators by hand and writes `build/layout/mirror_stage.gds`. M8 and M9 share one row of ten
-fingers in the order D 9 8 8 9 9 8 8 9 D, with the dummies (D) shorted to `out`. M10 sits in a deep n-well ring on
-vdd, with its own p-well ring on `g`. The n-well ring of the mirror row is on vdd, and every other ring is on vss.
+mirror_stage and rgc_input are drawn. `make layout` runs `layout/amp_core.tcl` in Magic, which places the kit's
+device generators by hand and writes one GDS for each block into `build/layout`. `make layout-plot` draws the
+plots below.
+
+In mirror_stage, M8 and M9 share one row of ten fingers in the order D 9 8 8 9 9 8 8 9 D, with the dummies (D)
+shorted to `out`. M10 sits in a deep n-well ring on vdd, with its own p-well ring on `g`. The n-well ring of the
+mirror row is on vdd, and every other ring is on vss.
 
 ![mirror_stage layout](doc/plots/mirror_stage_layout.png)
 
-`signoff run signoff/mirror_stage.toml` ends in SIGNOFF PASS: no DRC error in the KLayout deck or in Magic, an
-LVS match of 7 devices and 6 ports, and 94 fF of extracted wiring. The layout fault (one finger of M9 wired as
-M8) is caught by LVS.
+In rgc_input, M2 and M3 sit side by side in the same orientation inside one deep n-well on vdd. Each has its own
+p-well ring, M2 on b and M3 on `in`, and an n-well strip splits the two p-wells. M1 sits at the foot of R1, which
+stands upright on the left as one straight segment, so b runs from R1 through M1 to M2 in short tracks. M4 sits
+under M3, and M6 spans the top, with its n-well joined to the n-well ring of the deep n-well. The rings of M1, M4
+and R1 are on vss. The inner nets b and x are labelled in the top cell, where the `ac` bench probes them.
+
+![rgc_input layout](doc/plots/rgc_input_layout.png)
+
+Each block has a configuration of kind analog whose row simulates the drawn block with the rest of the front end
+as schematics. Both end in SIGNOFF PASS, with no DRC error in the KLayout deck or in Magic.
+
+| Figure | mirror_stage | rgc_input |
+|---|---|---|
+| LVS | 7 devices and 6 ports match | 6 devices and 7 ports match |
+| extracted wiring | 94 fF | 184 fF |
+| area | 918 um2 | 859 um2 |
+| sign-off row | mirror loop phase margin | RGC loop phase margin |
+| row at tt, slow_cold, fast_hot (deg) | 60.2, 59.7, 62.2 | 52.1, 55.9, 58.0 |
+
+The layout fault of mirror_stage (one finger of M9 wired as M8) is caught by LVS.
+
+`signoff/bioisolink.toml` simulates both blocks as extracted (capacitance only) in every row. The table gives
+`signoff sim` of five benches, and in parentheses the same runs on the rgc_input schematic with its former wire
+estimates (mirror_stage extracted in both). The design notes show where the loop margin goes.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| area | 918 um2 | | |
-| mirror loop phase margin, 0 and 40 uA, drawn block alone (`mirror_stage.toml`) | 64.8 | 62.1 | 69.8 |
+| DC transimpedance (dBOhm) | 71.03 (71.03) | 71.91 (71.92) | 69.88 (69.87) |
+| bandwidth (MHz) | 305 (307) | 309 (322) | 281 (277) |
+| peaking (dB) | 0.42 (0.07) | 0.81 (0.43) | 0.45 (0.09) |
+| smallest saturation margin (mV) | 283 (283) | 19.8 (23.9) | 205 (205) |
+| RGC loop phase margin (deg) | 53.4 (55.7) | 56.7 (58.0) | 59.2 (62.0) |
+| RGC loop DC gain (dB) | 9.41 (9.42) | 10.10 (10.27) | 7.79 (7.72) |
+| mirror loop phase margin (deg) | 59.1 (60.6) | 59.2 (60.2) | 61.2 (62.6) |
+| input-referred noise (nA) | 79.7 (79.8) | 77.3 (77.6) | 83.1 (83.0) |
+| injector against photodiode (%) | -0.41 (-0.41) | -0.99 (-0.99) | -0.41 (-0.39) |
 
-`signoff/bioisolink.toml` simulates the extracted mirror_stage in every row. `signoff sim` at tt gives a DC
-transimpedance of 70.9 dBOhm (70.8 on the schematic), a bandwidth of 257 MHz (277) and a mirror loop margin of
-64.8 degrees (66.2). The whole receiver sign-off has not been run on the extracted block.
+The whole receiver sign-off has not been run on the extracted blocks.
 
 ## Use
 
