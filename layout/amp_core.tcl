@@ -341,8 +341,9 @@ proc rgc_input {} {
     lassign [device rgc_input_r1 res_high_po_0p69 [dict replace $rgc_r1 guard 0]] hw hr
 
     # floorplan: r1 upright on the left, m1 beside its foot, m4 under m3, m6 across the top.
-    # m2 and m3 share one deep n-well, their p-wells split by an n-well strip. Magic's GDS input merges
-    # p-wells whose taps are 1.1 um apart or less, so the taps keep 0.2 um from the n-well, not 0.13
+    # m2 and m3 share one deep n-well, their p-wells split by an n-well strip. The tap rings keep 0.2 um from
+    # the n-well, because Magic's GDS input merges p-wells whose taps are 1.1 um apart or less and its GDS
+    # output flags the n-well at 0.13 um
     set sense_lane 0.5
     set res_margin 0.6
     set tap_space 0.2
@@ -367,7 +368,7 @@ proc rgc_input {} {
     set well_y1 [expr {$yb + $well_dy}]
     set yc [expr {$well_y1 + 0.4 + $hy6}]
 
-    # m6 as far left as r1 allows, with a gate of it over the x lane
+    # m6 as far left as r1 allows, with a finger over the x lane so that its via2 misses the drain vias
     set pitch6 [dict get $::mos(rgc_input_m6) pitch]
     set j [expr {int(floor(($x_lane - $ring_x1 - 0.4 - $hx6) / $pitch6 + ($nf6 - 1) / 2.0))}]
     set x6 [expr {$x_lane - [finger rgc_input_m6 0 $j]}]
