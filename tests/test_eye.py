@@ -96,7 +96,7 @@ def measure(folder, stimulus, ref=REF, **options):
 def test_stimulus_round_trip(stimulus):
     bits, start, period, skip, count = eye.read_stimulus(ROOT / "benches" / "prbs7.inc")
     assert bits == BITS
-    assert start == pytest.approx(4e-6)
+    assert start == pytest.approx(100e-9)
     assert period == pytest.approx(10e-9)
     assert (skip, count) == (8, 127)
     assert eye.read_stimulus(stimulus)[0] == BITS
