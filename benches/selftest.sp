@@ -1,17 +1,17 @@
-self-test of the whole receiver from the st pin, sequencer as kit-cell transistors
+self-test of the whole receiver from the st pin, from the trimmed operating point
 .include ../spice/afe.spice
 .include ../spice/window_comparator.spice
 .include ../spice/selftest_seq.spice
 .include ../spice/receiver.spice
 
-.param vtrim={vdd} t_ramp=1u t_period=10n
-.param t_clock=2.5u
-.param t_release={t_clock + 50*t_period + t_period/2}
+.param vtrim={vdd} t_period=10n
+.param t_clock=5n
+.param t_release={t_clock + 5*t_period + t_period/2}
 .param t_start={t_release + 3*t_period}
 .param t_stop={t_start + 70*t_period}
 
-* supply ramp, and the trim supply for the operating points of the search
-vdd vdd 0 dc {vtrim} pwl(0 0 {t_ramp} {vdd})
+* supply, at the trim supply for the search and at {vdd} for the run
+vdd vdd 0 {vtrim}
 iref vdd iref 10u
 
 * dark photodiode
@@ -28,8 +28,8 @@ rthm vm vthm 1k
 rthh vh vthh 1k
 
 * tester pins
-* Reset is released half a cycle away from a rising clock edge, after the supply and the bias filters
-* have settled. The supply is flat by then, so a step to {vdd} follows it. st also changes mid-cycle.
+* Reset is held through the trim search and the first five clock cycles, and released half a cycle away
+* from a rising clock edge. st also changes mid-cycle.
 vrst rstp 0 dc 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd})
 rrst rstp rst_n 1k
 vst stp 0 dc 0 pwl(0 0 {t_start} 0 {t_start + 100p} {vdd})
@@ -47,6 +47,11 @@ rt3 t3 trim3 1k
 vsup sup 0 {vdd}
 vtstop tstop 0 {t_stop}
 rsup sup 0 1meg
+
+* latch states in the dark
+* Both NAND latches hold their state while their StrongARM precharges, so the operating point can leave
+* them at a midpoint. The guess puts them where the dark receiver leaves them.
+.nodeset v(data)=0 v(xdut.above)=0
 
 xdut pd out iref vthm vthh clk trim0 trim1 trim2 trim3 st rst_n data st_done st_pass vdd 0 receiver
 cout out 0 30f
@@ -69,6 +74,9 @@ while code < 16
   end
   let code = code + 1
 end
+let trim_residual_mv = 1e3*best_error
+print trim_residual_mv
+let vcorner = v(sup)
 let half = v(sup)/2
 let t_last = v(tstop)
 let t_end = t_last - 1n
@@ -81,11 +89,12 @@ alter et0 gain=best - 2*floor(best/2)
 alter et1 gain=floor(best/2) - 2*floor(best/4)
 alter et2 gain=floor(best/4) - 2*floor(best/8)
 alter et3 gain=floor(best/8)
+alter vdd dc=vcorner
 
-* the run
+* the run, from the operating point at {vdd}
 * Keep the largest step at 100 ps. With 200 ps the trapezoidal steps ring across the decision of latch b,
 * which then reads above high at slow_cold with out 27 mV under vthh.
-save v(st_done) v(st_pass)
+save v(st_done) v(st_pass) v(clk) v(xdut.xcomparator.clk_hi) v(out) v(xdut.xcomparator.xlatcha.ref) v(xdut.xcomparator.xlatchb.ref) v(xdut.inj0) v(xdut.inj1) v(xdut.inj2)
 tran 100p $t_last 0 100p
 meas tran done_level find v(st_done) at=$t_end
 meas tran pass_level find v(st_pass) at=$t_end
@@ -98,4 +107,7 @@ if done > 0
   let done_us = t_done*1e6
   print done_us
 end
+set wr_singlescale
+set wr_vecnames
+wrdata selftest.txt v(clk) v(xdut.xcomparator.clk_hi) v(out) v(xdut.xcomparator.xlatcha.ref) v(xdut.xcomparator.xlatchb.ref) v(xdut.inj0) v(xdut.inj1) v(xdut.inj2)
 .endc
