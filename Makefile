@@ -4,7 +4,7 @@ CONFIG := signoff/bioisolink.toml
 
 include Makefile.seq
 
-.PHONY: all deps gmid stimulus eye test pytest signoff clean
+.PHONY: all deps gmid stimulus eye selftest-mismatch test pytest signoff clean
 
 all: seq stimulus
 
@@ -25,6 +25,16 @@ eye: deps build/prbs/prbs7.inc
 	$(SIGNOFF) sim $(CONFIG) prbs --corner tt
 	$(PYTHON) -m bioisolink.plot eye build/signoff/bioisolink.sim.prbs/spec/prbs/tt/prbs.txt \
 		--stimulus benches/prbs7.inc --vdd 1.8 --out doc/plots/eye_tt.png
+
+MISMATCH := runs/selftest_mismatch/fast_hot.toml
+MISMATCH_RUN := $(SIGNOFF) sim -j 3 --out build/selftest_mismatch $(MISMATCH) selftest
+
+# a failing sample makes signoff exit non-zero, and the record must still be written
+selftest-mismatch: deps
+	-$(MISMATCH_RUN) > build/selftest_mismatch.log 2>&1
+	$(PYTHON) -m bioisolink.samples build/selftest_mismatch/spec/values.csv --corner fast_hot --samples 40 \
+		--row selftest --min 1 --command "make selftest-mismatch ($(MISMATCH_RUN))" > build/selftest_mismatch.txt
+	cp build/selftest_mismatch.txt runs/selftest_mismatch/fast_hot.txt
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
