@@ -25,7 +25,7 @@ vthh vh 0 {1.085 + 0.39*(vdd - vtrim)}
 rthm vm vthm 1k
 rthh vh vthh 1k
 
-* tester pins: reset held through the trim search and the first five clock cycles, then idle
+* tester pins: reset held through the trim search and the first six rising clock edges, then idle
 * Reset is released half a cycle away from a rising clock edge.
 vst stp 0 0
 rst stp st 1k

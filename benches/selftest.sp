@@ -28,7 +28,7 @@ rthm vm vthm 1k
 rthh vh vthh 1k
 
 * tester pins
-* Reset is held through the trim search and the first five clock cycles, and released half a cycle away
+* Reset is held through the trim search and the first six rising clock edges, and released half a cycle away
 * from a rising clock edge. st also changes mid-cycle.
 vrst rstp 0 dc 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd})
 rrst rstp rst_n 1k

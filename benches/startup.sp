@@ -26,7 +26,7 @@ vthh vh 0 1.085
 rthm vm vthm 1k
 rthh vh vthh 1k
 
-* tester pins: reset held through the ramp and five clock cycles, released mid-cycle
+* tester pins: reset held through the ramp and six rising clock edges, released mid-cycle
 vrst rstp 0 dc 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd})
 rrst rstp rst_n 1k
 vst stp 0 0
