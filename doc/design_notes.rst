@@ -86,6 +86,13 @@ The bias lines leave ``bias_dist`` through 140 kOhm into 3.4 pF, a corner near 3
 100 kHz. A 100 kHz corner needs a time constant of 1.6 us, and the ``prbs`` bench would have to settle for about
 10 us after its supply ramp. With 340 kHz the ``noise`` bench gives 81 to 88 nA against the 150 nA limit.
 
+Even at 340 kHz most of a ``prbs`` run (22 minutes at tt) and of a ``selftest`` run (16 minutes) went on the 1 us
+supply ramp and on the wait for the filters, because the 100 ps step limit held through both. The two benches now
+start from the operating point of their trim search, a ``tran`` without ``uic`` with the supply flat at its final
+value and the sequencer in reset, and take 9.5 and 7.4 minutes at tt. The ``startup`` bench keeps the ramp and
+shows the settling. At 4 us, 3 us after the ramp, ``out`` is 0.30, 1.04 and 0.10 mV from the operating point at
+tt, slow_cold and fast_hot, and at slow_cold it is still 2.7 mV off at 3.5 us.
+
 Trim search and the sequencer
 -----------------------------
 
@@ -121,6 +128,39 @@ corner comes from the input level: with 70 to 80 mV between the gates the input 
 A transient step of 200 ps let the trapezoidal method ring across the clock edge of latch B. At the slow corner
 latch B then read ``above`` high at code 4 with ``out`` 27 mV under ``vthh``, and self-test failed. At 100 ps and
 below it decides correctly, so the ``selftest`` and ``prbs`` benches keep their largest step at 100 ps.
+
+Benches from the operating point
+--------------------------------
+
+In the first ``prbs`` deck that started from the operating point, ``data`` and its complement both sat at 0.85 V
+at time zero, and latch B held ``above`` high. While a StrongARM precharges, both inputs of its NAND latch are
+high and the latch only holds, so a midpoint is as good a solution of the operating point as either state. Latch
+A settles on its first decision in the lead-in, but latch B never fires in ``prbs``, and a midpoint there would
+draw crossbar current inside the power window. The ``prbs`` and ``selftest`` decks now give ``.nodeset`` guesses
+of 0 V for ``data`` and ``above``, the dark state, and both latches start decided at every corner.
+
+A failed operating point would silently become a transient one. The logs of the runs at tt, slow_cold and
+fast_hot show that each ``tran`` of ``prbs`` and ``selftest`` found its operating point directly. The only gmin
+stepping, in the first search ``op`` at slow_cold and in the start of the ``startup`` bench at 0 V at fast_hot,
+completed.
+
+The first ``startup`` deck compared the transient with vectors made after its ``op``. Those belong to the ``op``
+plot and are out of reach once ``tran`` has made its own plot, so ngspice stopped with "RHS invalid". The values
+are now kept as control variables.
+
+That deck also ran the clock from the end of the ramp. Even at a 1 ns step latch A's decisions held about 38 time
+points per cycle, and a run took 10 minutes at tt. The clock now starts 20 cycles before the check, so no latch
+decides through the ramp and most of the settling, and a run takes 2 minutes. The same deck with a 100 ps step
+gave the same figures within 0.011 mV and took 18 minutes. Latch A decides right after the breakpoints of the
+clock edges, where the steps are short anyway, and latch B stays idle.
+
+At the mid-edge crossing of the clock, ``out`` already carried 8 mV of latch A's kick at tt, because the kick
+starts with the edge. The ``startup`` bench therefore reads ``out`` 0.5 ns before a rising edge.
+
+The baseline ``prbs`` run for the timing above ran while ``benches/prbs7.inc`` was regenerated for the new start.
+Its post script reads the stimulus when the run ends and failed with "the clock sampled 0 of the 127 bits".
+The eye of that run was measured again against the earlier stimulus (``git show``), which gave 0 errors and
+137.4 mV.
 
 Sequencer netlist
 -----------------

@@ -62,14 +62,17 @@ the schematic sign-off run (``make test``) unless another run is named.
      - The noise budget left out the bias-line noise copied into M4 and the DAC, and flicker.
      - low
      - Both bias lines are filtered. The corner is near 340 kHz, not the planned 100 kHz, to keep the start-up
-       of the ``prbs`` bench short.
-     - ``noise`` at every corner, at 0 and 40 uA (81 to 88 nA).
+       of the receiver short.
+     - ``noise`` at every corner, at 0 and 40 uA (81 to 88 nA). ``startup`` at every corner (1.04 mV from the
+       operating point at slow_cold, 3 us after the supply ramp).
    * - DR8
-     - The longest run is ``prbs``, not ``selftest``.
-     - low
-     - None needed. A ``prbs`` run takes about 8 minutes with its 100 ps step limit, and the whole CI run took
-       16 minutes on 8 cores.
-     - The CI log.
+     - The longest runs are ``prbs`` and ``selftest`` (21.2 and 16.0 minutes at tt on one core), and most of each
+       went on the supply ramp and the settling of the bias filters at the 100 ps step limit.
+     - medium
+     - Both benches start from the operating point of their trim search, with ten and nine clock edges of
+       lead-in, and take 9.5 and 7.4 minutes at tt. The ``startup`` bench keeps the ramp, with a 1 ns step limit
+       and the clock only in its last 20 cycles, and takes about 2 minutes.
+     - ``startup`` (startup_settled, startup_dark) at every corner. The run logs of ``prbs`` and ``selftest``.
    * - SR1
      - A part trimmed at 1.8 V with a fixed ``vthm`` sees its dark level move by 0.39 of any later supply change,
        so at 1.98 V the dark level meets the threshold.

@@ -53,6 +53,8 @@ schematics, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high 
 | injector transimpedance against the photodiode | within 5% | -0.9 | -1.0 | -1.7 | met |
 | PRBS7 errors, trimmed at 1.8 V, supply at 1.62 V and 1.98 V | 0 | 0 and 0 | | | met |
 | self-test, trimmed at 1.8 V, supply at 1.62 V and 1.98 V | passes | passes at both | | | met |
+| start-up, distance from the trimmed operating point 3 us after the supply ramp | at most 2 mV | 0.30 | 1.04 | 0.10 | met |
+| start-up, `data` in the dark | stays low | low | low | low | met |
 | model bandwidth against the extracted core | within 10% | | | | no model yet, pending |
 
 ![PRBS7 eye at tt](doc/plots/eye_tt.png)
@@ -61,7 +63,8 @@ The eye above is from `make eye` (`signoff sim` of the `prbs` bench at tt, schem
 has a loop gain below unity (-4.4 dB in the dark), so it has no crossover. The
 comparator's error at the decision instant, in the direction of a wrong decision, is 3.6, 10.1 and 3.4 mV at tt,
 slow_cold and fast_hot (`prbs`, kick_decision_mv). The sequencer's bench, reset test and flow rows are pending
-until those parts exist.
+until those parts exist. The two start-up rows come from `signoff sim` runs of the `startup` bench at each corner,
+because no sign-off run has included that bench yet.
 
 ## Pins
 
@@ -91,6 +94,13 @@ enables latch B (`en_hi`) and sets the injector to codes 0, 4 and 7 in turn. For
 samples `data` and `above` on 4 cycles, which must read (0, 0), (1, 0) and (1, 1). `st_done` then rises, and
 `st_pass` is high only if all twelve samples matched. Outside self-test the injector is off and latch B is idle.
 
+Besides `pass`, the `selftest` bench prints the margin of each latch at each code (margin_a0_mv to margin_b7_mv).
+A margin is `out` minus the latch's copied threshold at the instant the latch decides, signed so that it is
+positive on the side the latch must read, and the smallest of the four samples is printed. A sample that fails
+with positive margins points at the latch's own offset, and one with a negative margin at the level of `out`.
+`make selftest-mismatch` runs the bench at fast_hot over 40 mismatch samples and writes the pass count and every
+failing sample with its figures into `runs/selftest_mismatch/fast_hot.txt`.
+
 ## Use
 
 Two commands set up and check a fresh clone:
@@ -106,6 +116,14 @@ that everything that failed stands in `signoff/pending` with its reason, and `ma
 `make gmid` writes the gm/ID tables of the kit's devices into `build/gmid`, and `python3 -m bioisolink.headroom`
 prints the slow-corner stacks from them. `make seq` rebuilds the sequencer netlist `spice/selftest_seq.spice`,
 and `make stimulus` rebuilds the PRBS7 source `benches/prbs7.inc`. Both are generated and committed.
+
+The `prbs` and `selftest` benches start from the operating point of their trim search, with the supply flat at
+its final value and the sequencer in reset. The clock has ten rising edges before the PRBS pattern and nine before
+`st` rises, and reset is released half a cycle after the sixth. The `startup` bench shows the way to that
+operating point: the supply ramps from 0 V in 1 us, the clock starts 20 cycles before the check at 4 us, and reset
+is released half a cycle after its sixth rising edge. It compares `out`, `nbias` and `pbias` with the operating point and checks that
+`data` stays low in the dark. On one core at tt, a `prbs` run takes about 10 minutes, a `selftest` run about 7 and
+a `startup` run about 2.
 
 | Folder | Contents |
 |---|---|
