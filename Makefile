@@ -8,7 +8,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 include Makefile.seq
 
-.PHONY: all deps gmid stimulus eye layout layout-plot test pytest signoff clean
+.PHONY: all deps gmid stimulus eye layout layout-plot selftest-mismatch test pytest signoff clean
 
 all: seq stimulus
 
@@ -41,6 +41,16 @@ layout-plot: layout
 		$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/layout/$$cell.gds \
 			-rd png=doc/plots/$${cell}_layout.png || exit 1; \
 	done
+
+MISMATCH := runs/selftest_mismatch/fast_hot.toml
+MISMATCH_RUN := $(SIGNOFF) sim --out build/selftest_mismatch $(MISMATCH) selftest
+
+# a failing sample makes signoff exit non-zero, and the record must still be written
+selftest-mismatch: deps layout
+	-$(MISMATCH_RUN) > build/selftest_mismatch.log 2>&1
+	$(PYTHON) -m bioisolink.samples build/selftest_mismatch/spec/values.csv --corner fast_hot --samples 40 \
+		--row selftest --min 1 --command "make selftest-mismatch ($(MISMATCH_RUN))" > build/selftest_mismatch.txt
+	cp build/selftest_mismatch.txt runs/selftest_mismatch/fast_hot.txt
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
