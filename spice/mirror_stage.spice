@@ -21,7 +21,7 @@ XM12 out nbias vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 AD=2.32 AS=3.48 PD=
 
 * load
 * RA || RB is about 3.96 kOhm, and the divider puts 0.443 of the supply on out
-XRA out vss vss sky130_fd_pr__res_high_po W=1.41 L=30.14
-XRB vdd out vss sky130_fd_pr__res_high_po W=1.41 L=36.82
+XRA out vss vss sky130_fd_pr__res_high_po W=1.41 L=30.06
+XRB vdd out vss sky130_fd_pr__res_high_po W=1.41 L=36.93
 
 .ends
