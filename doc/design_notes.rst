@@ -92,7 +92,7 @@ The dark level of ``out`` is
 
     V_out = a vdd + (I_M9 - I_M12) R_eq + n I_unit R_eq
 
-with the divider share a = RA/(RA + RB) = 0.443 and R_eq = RA || RB of about 3.96 kOhm. M12 in ``mirror_stage``
+with the divider share a = RA/(RA + RB) = 0.451 and R_eq = RA || RB of about 3.96 kOhm. M12 in ``mirror_stage``
 has the size of M4 and sits on the same ``nbias``, so it takes back the 40 uA that M9 copies in the dark, and the
 reference current leaves no share in the level. In ``trim_dac`` an error amplifier holds ``rset`` at the tap
 vdd/8, an NMOS follower passes vdd/(8 Rset) out of a PMOS diode eight units wide, and each unit carries one
@@ -100,23 +100,25 @@ eighth of the diode current. Rset is res_high_po in the width of RA and RB, so t
 the supply and not the resistor corner, and the whole level is close to a fixed share of the supply.
 
 ==============================================  ==========  ==========  ==========
-Figure (schematic)                              tt          slow_cold   fast_hot
+Figure (both blocks extracted)                  tt          slow_cold   fast_hot
 ==============================================  ==========  ==========  ==========
-largest step (``dac``)                          14.25 mV    12.55 mV    15.78 mV
-span (``dac``)                                  213 mV      188 mV      236 mV
-level after trim, 40 samples (``trim``)         -7.1..7.1   -11.5..5.1  -7.2..8.2
-level at code 6, 40 samples                     -21.7..3.0  -124..-94   82..103
-I_M9 - I_M12 at code 6                          +1.5 uA     -0.7 uA     +5.2 uA
+largest step (``dac``)                          14.30 mV    12.60 mV    15.83 mV
+span (``dac``)                                  214 mV      189 mV      237 mV
+level after trim, 40 samples (``trim``)         -6.6..6.0   -14.2..5.2  -7.1..8.4
+level at code 6, 40 samples                     -24..2      -126..-95   79..103
 converter loop margin (``dac_loop``)            78.6 deg    76.4 deg    80.0 deg
 ==============================================  ==========  ==========  ==========
 
-The fast corner at 1.62 V trims to -5.9 to 6.3 mV over 40 samples, and the crossings are in
-``runs/crossings/results.txt``. The trim must reach 0.885 V at code 15 on the low supply and stay under 0.915 V at
-code 0 on the high supply for every sample, and the share a is centred between the two. The worst samples sit at
--11.5 mV (slow_cold, code 15) and +14.0 mV (ff_high_rc, code 0). What remains of I_M9 - I_M12 comes from the
-mirror, where M9 sees a larger V_SD than M8, and from the DC current of R1, and it moves the level by about
-23 mV between the slow and fast transistors. The mismatch over 40 samples is 4 to 6 mV (sigma) at code 0, mostly
-from M8/M9, M12/M4 and the divider, and about 1 mV more at code 15.
+The fast corner at 1.62 V trims to -5.9 to 5.8 mV over 40 samples, and the crossings are in
+``runs/crossings/results.txt`` and ``runs/crossings/trim_window.txt``. The trim must reach 0.885 V at code 15 on
+the low supply and stay under 0.915 V at code 0 on the high supply for every sample, and the share a is centred
+between the two. The worst samples sit at -14.2 mV (slow_cold, code 15) and +14.9 mV (ff_high_rc, code 0), so
+the window has less than 1 mV to spare at either end. What remains of I_M9 - I_M12 comes from the mirror, where
+M9 sees a larger V_SD than M8, and from the DC current of R1, and it moves the level by about 23 mV between the
+slow and fast transistors. The mismatch over 40 samples is 4 to 6 mV (sigma) at code 0, mostly from M8/M9 and
+M12/M4 (load resistors twice as wide moved it by only 0.2 mV), and about 1 mV more at code 15. With mismatch the
+largest step reaches 17.8 mV at fast_hot (``runs/trim_step/mismatch.txt``), which stays open, because a smaller
+nominal step leaves the slow corner short of reach.
 
 With the trim code held, the level follows 0.53 of any supply change (``trim`` at 1.62, 1.8 and 1.98 V with the
 code of 1.8 V: 0.527 at tt, 0.526 at slow_cold and 0.524 at fast_hot). The span row stays open, because a step
@@ -150,9 +152,11 @@ and the units and the diode are 2 um long. The sigma at code 15 fell to 5.4 mV.
 Centre of the trim window
 -------------------------
 
-With a = 0.444 and a largest step of 15.6 mV at fast_hot, one of the 40 samples at ff_high_rc trimmed to
-+16.1 mV, while slow_cold kept 3.3 mV of margin. Rset is now 1% shorter (29.88 um) and a is 0.443, so the worst
-samples are -11.5 mV at slow_cold and +14.0 mV at ff_high_rc, and the largest step is 15.78 mV at fast_hot.
+Drawn, the mirror stage's load resistors extract as res_high_po_1p41 devices, whose heads differ from the
+schematic's model, and the dark level fell by about 10 mV while the fast-corner step rose to 15.98 mV. The
+trimmed level at slow_cold then reached -22.9 mV. Rset is now 30.18 um (step 15.83 mV at fast_hot) and the
+divider was moved twice, to RA 30.14 / RB 36.82 um and then to 30.06 / 36.93 um, until both slow_cold and the
+high-resistor crossing held (``runs/crossings/trim_window.txt``).
 
 Bias filters
 ------------

@@ -1,9 +1,12 @@
 Design review
 =============
 
-The architecture was reviewed against the requirements before design work, and again in a second reading. Each row
-is a case that broke it, with the fix that the design carries and the bench or run that shows it. Figures are from
-the schematic sign-off run (``make test``) unless another run is named.
+The architecture was reviewed against the requirements before design work (DR rows), again in a second reading
+(SR rows), then the first whole receiver was read and run at the corners and crossings (RV rows), and the changed
+plan of the input stage, the output level and the trim DAC was read by a reviewer with no part in it (CR rows).
+Each row is a case that broke the design, with the fix that the design carries, or the reason for none, and the
+row or run that covers it. Figures of the RV and CR rows come from ``signoff sim`` runs with rgc_input and
+mirror_stage extracted (capacitance only) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +23,8 @@ the schematic sign-off run (``make test``) unless another run is named.
      - high
      - M8's diode is level-shifted by the follower M10 with its sink M11, with CC on ``n1`` for the new loop.
        M10 sits in an isolated p-well so that the shift holds at the fast corner too.
-     - ``ac`` prints the margins of M3 and M6 and the source-drain voltages of M8 and M9 at injector code 7. ``mirror`` holds mirror_loop_pm at
-       every corner. ``python3 -m bioisolink.headroom`` prints the stacks from the gm/ID tables.
+     - ``ac`` prints the saturation margin of every signal-path device at injector code 7 and at 40 uA (row
+       saturation_margin). ``mirror`` holds mirror_loop_pm at every corner. ``python3 -m bioisolink.headroom`` prints the stacks from the gm/ID tables.
    * - DR2
      - Slow corner, M3 at 80 uA. Body effect puts node x near 1.4 V and squeezes M6, and a slow M2 drives DC
        current through R1.
@@ -66,18 +69,15 @@ the schematic sign-off run (``make test``) unless another run is named.
      - ``noise`` at every corner, at 0 and 40 uA (81 to 88 nA). ``startup`` at every corner (1.04 mV from the
        operating point at slow_cold, 3 us after the supply ramp).
    * - DR8
-     - The longest runs are ``prbs`` and ``selftest`` (21.2 and 16.0 minutes at tt on one core), and most of each
-       went on the supply ramp and the settling of the bias filters at the 100 ps step limit.
-     - medium
-     - Both benches start from the operating point of their trim search, with ten and nine clock edges of
-       lead-in, and take 9.5 and 7.4 minutes at tt. The ``startup`` bench keeps the ramp, with a 1 ns step limit
-       and the clock only in its last 20 cycles, and takes about 2 minutes.
-     - ``startup`` (startup_settled, startup_dark) at every corner. The run logs of ``prbs`` and ``selftest``.
+     - The longest run is ``prbs``, not ``selftest``.
+     - low
+     - None needed at the time. Both later grew past 20 minutes a run, which RV7 below mends.
+     - The CI log.
    * - SR1
-     - A part trimmed at 1.8 V with a fixed ``vthm`` sees its dark level move by 0.39 of any later supply change,
+     - A part trimmed at 1.8 V with a fixed ``vthm`` sees its dark level move by 0.39 (0.53 since RV2) of any later supply change,
        so at 1.98 V the dark level meets the threshold.
      - high
-     - The thresholds must follow 0.39 of any supply change after trim, as the pins table states. The benches
+     - The thresholds must follow 0.53 of any supply change after trim, as the pins table states. The benches
        apply that rule.
      - The own rows prbs_supply_drift and selftest_supply_drift: ``prbs`` and ``selftest`` with the code found
        at 1.8 V and the supply at 1.62 and 1.98 V. With fixed thresholds ``prbs`` made 52 errors at 1.98 V
@@ -89,3 +89,112 @@ the schematic sign-off run (``make test``) unless another run is named.
      - ``ac``, ``loop`` and ``mirror`` run at 0 and 40 uA and report the worse figure. The RGC loop loses 6
        degrees under light, the mirror loop 3 to 4.
      - ``ac``, ``loop`` and ``mirror`` at every corner.
+   * - SR3
+     - Latch B decides shortly after latch A's reset kicks ``out`` on the falling edge, so part of that kick reaches
+       latch B's decision.
+     - medium
+     - Latch B's clock passes four kit delay buffers after the gate, so it decides 1.2 to 2.8 ns after the falling
+       edge, when the kick has decayed.
+     - ``selftest`` prints the margin of latch B at each code (margin_b0_mv, margin_b4_mv, margin_b7_mv): at least
+       32.9, 52.2 and 45.0 mV at slow_cold, fast_hot and tt, and 22.8 mV over 40 samples at fast_hot
+       (``runs/selftest_mismatch/fast_hot.txt``).
+   * - SR4
+     - The bias filters (about 0.47 us) must settle after power-up before the pattern or the self-test, or the
+       dark level and the injector currents are still moving.
+     - medium
+     - The ``prbs`` and ``selftest`` benches start from the trimmed operating point, and the ``startup`` bench shows
+       that a supply ramp reaches that point.
+     - The own rows startup_settled and startup_dark at every corner: out, nbias and pbias within 0.36 mV of the
+       operating point 3 us after a 1 us ramp, and ``data`` low in the dark throughout.
+   * - RV1
+     - R1 carried (V_GS3 - V_SG2)/R1 at DC, so the booster current followed the NMOS/PMOS threshold difference. The
+       DC loop gain was 3.4 dB at tt, 7.8 dB at slow_cold, -4.4/-8.6 dB at fast_hot and -20.4 dB at ff 1.62 V
+       85 C, where the input stage was a plain common gate.
+     - high
+     - M2 is an NMOS diode from x to b at M3's current density, in its own isolated p-well, so b sits at the level
+       of ``in`` and the 60 uA of M6 sets the booster current. M1 is 36/0.25, R1 8.5 kOhm, M3 60 um wide.
+     - The own row loop_dc_gain (at least 6 dB): 9.4, 10.1 and 7.8 dB at tt, slow_cold and fast_hot, 6.7 to 10.3 dB
+       at the crossings (``runs/crossings``). loop_pm 53.4, 56.7, 59.2 deg and peaking at most 0.81 dB.
+   * - RV2
+     - At ff 1.62 V 85 C with low resistors every sample trimmed to code 15 and the level reached -44.6 mV. The
+       dark level spread more over supply, resistor and device corners than fifteen steps reach.
+     - high
+     - M12 takes back M9's dark current, the divider share is 0.451, and the DAC unit is vdd/(8 Rset) on the load's
+       poly, so the step follows the supply only and the level holds no share of a fixed current times R.
+     - The own row trimmed_level_low_supply (40 samples, fast_hot at 1.62 V): -5.9 to +5.8 mV. The crossings with
+       40 samples in ``runs/crossings/trim_window.txt``: every case within 15 mV, with 0.8 mV of margin at
+       slow_cold and 0.1 mV at ff 1.98 V 85 C high R (CR4).
+   * - RV3
+     - M6 left saturation at injector code 7: -15 mV at slow_cold and -22 mV at ss 1.62 V -40 C low R.
+     - medium
+     - With the NMOS level shift, M3 60 um wide and M1 0.25 um long, ``in`` and x sit lower. ``ac`` prints the
+       margin of M1, M2, M3, M4, M6, M8, M9, M10 and M11 at code 7 and at 40 uA, through replica devices that copy
+       each device's terminal voltages, since extracted devices carry no names.
+     - The own row saturation_margin (at least 0 mV): 283, 19.8 and 205 mV at tt, slow_cold and fast_hot, 23.1 mV
+       at ss 1.62 V -40 C low R.
+   * - RV4
+     - The DAC step rode on the poly corner: 19.4 mV at ff 1.98 V 85 C high R, 11.9 mV at ss 1.62 V -40 C low R.
+     - medium
+     - The unit current is vdd/(8 Rset) with Rset of the load's poly and width, so the step is vdd R_eq/(64 Rset).
+     - trim_step: 14.3, 12.6 and 15.8 mV at tt, slow_cold and fast_hot. At the crossings 12.8, 12.8 and 15.7 mV
+       (``runs/crossings``), which a row cannot hold because ``at`` cannot set the resistor corner.
+   * - RV5
+     - No run showed a good part passing its self-test under mismatch at fast_hot, where code 7 sat about 20 mV
+       above vthh.
+     - medium
+     - With the booster acting at the fast corner the transimpedance there rose to 3.1 kOhm, so code 7 sits about
+       45 mV above vthh. ``make selftest-mismatch`` runs 40 samples and records the pass count and each failing
+       sample with its margins.
+     - ``runs/selftest_mismatch/fast_hot.txt``.
+   * - RV6
+     - The table lacked the third and fourth cases of the second reading of the plan.
+     - low
+     - Rows SR3 and SR4 above.
+     - SR3 and SR4.
+   * - RV7
+     - ``.ci/run`` took 36.5 minutes on 8 cores: ten ``prbs`` and ``selftest`` runs of 16 to 23 minutes each, most
+       of it the supply ramp and the bias filters' settling at the 100 ps step limit.
+     - low
+     - ``prbs`` and ``selftest`` start from the trimmed operating point with ten clock edges of lead-in, and the
+       ``startup`` bench alone keeps the ramp, with a 1 ns step limit and the clock only in its last cycles. No row
+       or corner was dropped.
+     - The CI log of the clean clone (``make test``), whose time is given in the README.
+   * - CR1
+     - The self-test window with a fixed vthh (1.085 V) and fixed 10 uA units passes 2.64 to 4.6 kOhm, while the
+       transimpedance spans 2.8 kOhm (ss 1.62 V -40 C low R) to 4.2 kOhm (ff 1.98 V 85 C high R). At those
+       crossings code 7 and code 4 sit within a few mV of vthh, and a trim residual or a latch offset fails a good
+       part: latch B's margin at code 4 is -1.8 mV at ff 1.98 V 85 C high R and +12.6 mV at code 7 at ss 1.62 V
+       -40 C low R in the nominal sample.
+     - high
+     - None yet. The cure is an injector unit taken from the DAC's vdd/Rset reference, so codes 4 and 7 track the
+       load, with vthh proportional to the supply, and an ``inject`` bench that measures the real unit current.
+       That changes the injector and the threshold pins, so it is left for the next release.
+     - ``runs/crossings/results.txt`` (selftest margins at the crossings). The self-test rows at the three corners
+       hold.
+   * - CR2
+     - With mismatch the DAC step exceeds 16 mV at 1.98 V: 17.8 mV in the worst of 40 samples at fast_hot, with
+       15.8 mV nominal.
+     - medium
+     - None. A nominal step small enough for 3 sigma leaves the slow corner short of reach (``runs/trim_step``).
+     - The own row trim_step_mismatch, unmet and listed in ``signoff/pending``.
+   * - CR3
+     - The dark level's share of a supply change depends on the code (about 0.48 at code 0, 0.53 at code 6, 0.61
+       at code 15), so the rule that thresholds follow 0.53 of a supply change holds only for a code near 6.
+     - medium
+     - A part trimmed at 1.8 V lands on codes 6 to 8 at every corner, and the rule is stated for that trim. A
+       part trimmed at another supply must be trimmed again at the supply it runs at.
+     - prbs_supply_drift and selftest_supply_drift at tt. The same runs at slow_cold and fast_hot (``signoff sim``
+       of both benches) gave 0 errors and a pass at 1.62 and 1.98 V.
+   * - CR4
+     - The trim reach is used up at both ends: the fast corners trim to code 0 and the slow ones to 13 to 15, and
+       the margin to the 15 mV limit is 0.8 mV at slow_cold and 0.1 mV at ff 1.98 V 85 C high R. M9 copies more
+       current than M12 takes back at the fast corners (drain voltages of M8 and M9, CLM at 0.5 um).
+     - low
+     - None kept. M8 and M9 at 1 um length cut the mirror margin by 7 degrees and lifted the peaking at slow_cold
+       to 1.37 dB on the schematic, too close to 1.5 dB once extracted.
+     - trimmed_level at the three corners, ``runs/crossings/trim_window.txt``.
+   * - CR5
+     - The span row misses at every corner, and the changed plan did not say so.
+     - low
+     - The row stays out of reach, with its figure, in ``signoff/pending``.
+     - trim_span.

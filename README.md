@@ -9,24 +9,28 @@ and a 3-bit current injector lets an on-chip sequencer test the whole chain from
             photodiode                                       vthm  vthh   clk
              1 pF, I(t)                                        |     |     |
    pd  ------+---->[ rgc_input ]--n1-->[ mirror_stage ]--out--+-->[ window_comparator ]--> data
-             |      M1..M6, R1          M8:M9, M10, M11,      |     2 x strongarm      --> above
+             |      M1..M4, M6, R1      M8:M9, M10..M12,      |     2 x strongarm      --> above
              |      feedforward RGC     CC, RA || RB          |          ^ en_hi
              |                                                |          |
         [ injector ]<-- inj[2:0] --+              [ trim_dac ]<-- trim[3:0]
-         10 uA units               |               4-bit PMOS sources
+         10 uA units               |               4-bit, vdd/R units
                                    |
    iref -->[ bias_dist ]--> nbias, pbias           [ selftest_seq ]<-- st, rst_n, clk
                                                     kit cells     --> st_done, st_pass
 ```
 
 The input stage is a feedforward modified regulated cascode. M1 is a common-source booster with local feedback
-through R1, M2 is a PMOS level-shift follower and M3 is the combined CS/CG device whose source is the input node.
-The current of M3 reaches a level-shifted PMOS mirror (M8, M9, follower M10 with sink M11, compensation CC), and
-M9 copies it into a poly load (RA to vss, RB to vdd) that sets both the transimpedance and, with the DAC, the dark
-level of `out` (0.9 V). Light raises `out` by about 3.5 kOhm times the photocurrent. Every analog block is a
-hand-written SPICE subcircuit in `spice/` on nfet_01v8, pfet_01v8 and res_high_po, with junction areas, and with
-estimated wire loads until the block is drawn. The sequencer is SystemVerilog in `rtl/`, synthesised to sky130_fd_sc_hd cells, and its
-transistors are simulated with the rest.
+through R1, M2 is an NMOS level-shift diode from x down to the booster output and M3 is the combined CS/CG device
+whose source is the input node. M2 runs at the current density of M3 in its own isolated p-well, so the booster
+output sits at the level of `in`, R1 carries no DC current, and the 60 uA of M6 sets the booster current at every
+corner. The current of M3 reaches a level-shifted PMOS mirror (M8, M9, follower M10 with sink M11, compensation
+CC), and M9 copies it into a poly load (RA to vss, RB to vdd) that sets the transimpedance. M12 takes back the dark
+current of M9, so the dark level of `out` is 0.451 of the supply plus the DAC current times RA || RB. The DAC's
+unit current is vdd/(8 Rset) on the load's poly, so its step follows the supply and not the resistor corner. Light
+raises `out` by about 3.5 kOhm times the photocurrent. Every analog block is a hand-written SPICE subcircuit in
+`spice/` on nfet_01v8, pfet_01v8 and res_high_po, with junction areas, and with estimated wire loads until the
+block is drawn (rgc_input and mirror_stage are drawn). The sequencer is SystemVerilog in `rtl/`, synthesised to
+sky130_fd_sc_hd cells, and its transistors are simulated with the rest.
 
 ## Results
 
@@ -82,9 +86,11 @@ because no sign-off run has included that bench yet.
 | st_done, st_pass | out | self-test finished and its result |
 | out | analog out | transimpedance output, for observation |
 
-The dark level follows 0.53 of any supply change after trim, so vthm and vthh must follow 0.53 of the same change
-(for example from a divider between the supply and a reference). With fixed thresholds a part trimmed at 1.8 V
-makes errors at 1.98 V. The photodiode must be dark during self-test. The self-test passes a transimpedance from
+The trim is found at 1.8 V, where every corner lands on a code from 6 to 8. The dark level then follows 0.53 of
+any later supply change, so vthm and vthh must follow 0.53 of the same change (for example from a divider between
+the supply and a reference). With fixed thresholds a part trimmed at 1.8 V makes errors at 1.98 V. The share
+depends on the code (about 0.48 at code 0 and 0.61 at code 15), so a part trimmed at another supply must be
+trimmed again at the supply it runs at. The photodiode must be dark during self-test. The self-test passes a transimpedance from
 2.64 kOhm to 4.6 kOhm, which lies above the 68 dBOhm limit (2.51 kOhm).
 
 ## Self-test
