@@ -96,7 +96,7 @@ mirror_stage extracted (capacitance only) unless another run is named.
      - Latch B's clock passes four kit delay buffers after the gate, so it decides 1.2 to 2.8 ns after the falling
        edge, when the kick has decayed.
      - ``selftest`` prints the margin of latch B at each code (margin_b0_mv, margin_b4_mv, margin_b7_mv): at least
-       32.9, 52.2 and 45.0 mV at slow_cold, fast_hot and tt, and 22.8 mV over 40 samples at fast_hot
+       32.9, 44.9 and 41.3 mV at slow_cold, fast_hot and tt, and 26.5 mV over 40 samples at fast_hot
        (``runs/selftest_mismatch/fast_hot.txt``).
    * - SR4
      - The bias filters (about 0.47 us) must settle after power-up before the pattern or the self-test, or the
@@ -145,7 +145,8 @@ mirror_stage extracted (capacitance only) unless another run is named.
      - With the booster acting at the fast corner the transimpedance there rose to 3.1 kOhm, so code 7 sits about
        45 mV above vthh. ``make selftest-mismatch`` runs 40 samples and records the pass count and each failing
        sample with its margins.
-     - ``runs/selftest_mismatch/fast_hot.txt``.
+     - ``runs/selftest_mismatch/fast_hot.txt``: 40 of 40 samples pass. Latch B's least margin is 26.5 mV at
+       code 7 and 38.4 mV at code 4, with trim residuals up to 9.4 mV.
    * - RV6
      - The table lacked the third and fourth cases of the second reading of the plan.
      - low
