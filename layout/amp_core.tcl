@@ -277,6 +277,8 @@ proc mirror_stage {} {
     track $vdd_y [expr {$x10 - $rx10 + 0.5}] [expr {$vdd_right + 0.2}]
     via2 $vdd_right $vdd_y
     track $g_y [expr {$g_lane - 0.2}] [expr {$x10 + $rx10 - 0.5}]
+    set xg [expr {($g_lane + $x10 + $rx10 - 0.7) / 2}]
+    name g m2 [expr {$xg - 0.2}] [expr {$g_y - 0.2}] [expr {$xg + 0.2}] [expr {$g_y + 0.2}]
     tap [expr {$x10 - $rx10}] $g_y v
     via1 [expr {$x10 - $rx10}] $g_y
     via2 $g_lane $g_y
