@@ -325,8 +325,8 @@ layout. ``zt_dc`` is then 65.0, 66.0 and 63.5 dBOhm at tt, slow_cold and fast_ho
 Net names that follow the geometry
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The replica devices of the ``ac`` bench probe ``xafe.xmirror.g``. No label named ``g`` in the layout, and Magic
-named the net after one of its shapes, which gave ``g`` in the drawn cell. With the fault ``m9_half_width`` applied
+The replica devices of the ``ac`` bench probe ``xafe.xmirror.g``. Nothing in the layout was labelled ``g``, and
+Magic named the net by its own rule, which happened to give ``g`` in the drawn cell. With the fault ``m9_half_width`` applied
 the same net came out as ``well_20_615_17_86``, the replicas hung on a floating node, the operating point failed
 at every corner and ``zt_dc`` gave no value, so the fault check of CI failed with no row missed. The layout script
 now labels ``g`` on its m2 track, as it labels ``b`` and ``x`` in rgc_input. With the fault applied, ``signoff sim
