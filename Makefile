@@ -25,7 +25,7 @@ build/prbs/prbs7.inc: bioisolink/prbs.py
 stimulus: build/prbs/prbs7.inc
 	cp $< benches/prbs7.inc
 
-eye: deps build/prbs/prbs7.inc
+eye: deps build/prbs/prbs7.inc layout
 	$(SIGNOFF) sim $(CONFIG) prbs --corner tt
 	$(PYTHON) -m bioisolink.plot eye build/signoff/bioisolink.sim.prbs/spec/prbs/tt/prbs.txt \
 		--stimulus benches/prbs7.inc --vdd 1.8 --out doc/plots/eye_tt.png

@@ -34,41 +34,51 @@ sky130_fd_sc_hd cells, and its transistors are simulated with the rest.
 
 ## Results
 
-Every figure below comes from the sign-off run of `signoff run signoff/bioisolink.toml` on the schematics, made
-before mirror_stage was drawn, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and
-fast_hot (ff, 1.98 V, 85 C, low R and C). The figures of the drawn blocks are under Layout.
+Every figure below comes from the sign-off run `signoff run signoff/bioisolink.toml` that `make test` made in CI
+on a clean clone, with rgc_input and mirror_stage extracted from their layout (capacitance only) and every other
+block as its schematic, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and
+fast_hot (ff, 1.98 V, 85 C, low R and C). For the rows of the amplifier core the figure in parentheses is the same
+bench on the schematics of both blocks, which carry no wire-load estimates once drawn (`signoff sim
+signoff/bioisolink.toml ac loop mirror noise --schematic`). The sign-off command labels every row "on the
+schematic" even where the layout keys put the extracted netlists into the deck; the decks of this run include
+the netlists that Magic extracted.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| DC transimpedance | at least 68 dBOhm | 70.8 | 71.6 | 69.4 | met |
-| -3 dB bandwidth, 1 pF photodiode | at least 60 MHz (stretch 90) | 277 | 376 | 172 | met |
-| peaking | at most 1.5 dB | 0 | 0 | 0 | met |
-| RGC loop phase margin, 0 and 40 uA | at least 45 deg | 105 | 57.4 | no crossover | met |
-| mirror loop phase margin, 0 and 40 uA | at least 45 deg | 66.2 | 63.3 | 71.6 | met |
-| input-referred noise, 1 kHz to 60 MHz (.noise estimate) | at most 150 nA | 83.9 | 81.2 | 87.8 | met |
+| DC transimpedance (dBOhm) | at least 68 | 70.77 (70.64) | 71.65 (71.53) | 69.62 (69.48) | met |
+| -3 dB bandwidth, 1 pF photodiode (MHz) | at least 60 (stretch 90) | 286 (321) | 301 (353) | 261 (287) | met |
+| peaking (dB) | at most 1.5 | 0.04 (0.01) | 0.47 (0.88) | 0 (0) | met |
+| RGC loop phase margin, 0 and 40 uA (deg) | at least 45 | 53.7 (55.2) | 57.4 (58.0) | 59.5 (61.6) | met |
+| RGC loop DC gain, the lower of 0 and 40 uA (dB) | at least 6 | 9.41 (9.42) | 10.10 (10.28) | 7.79 (7.72) | met |
+| mirror loop phase margin, 0 and 40 uA (deg) | at least 45 | 59.3 (61.4) | 59.3 (61.1) | 61.3 (63.5) | met |
+| input-referred noise, 1 kHz to 60 MHz, .noise estimate (nA) | at most 150 | 74.7 (74.8) | 69.9 (70.3) | 80.1 (80.0) | met |
+| least saturation margin, code 7 and 40 uA (mV) | at least 0 | 283 (283) | 19.8 (23.9) | 205 (205) | met |
 | PRBS7 errors at 100 Mb/s, 0 to 40 uA | 0 | 0 | 0 | 0 | met |
-| vertical eye opening | at least 60 mV | 137 | 150 | 119 | met |
-| supply power while receiving | at most 1.1 mW | 0.741 | | | met |
+| vertical eye opening (mV) | at least 60 | 138 | 151 | 122 | met |
+| supply power while receiving (mW) | at most 1.1 | 0.780 | | | met |
 | self-test from the st pin | passes | passes | passes | passes | met |
-| level after trim, 40 mismatch samples | within 15 mV of 0.9 V | -7.7 to 8.4 | -8.3 to 7.9 | -7.4 to 7.1 | met |
-| level before trim, 40 mismatch samples | printed | -21 to 26 | -18 to 39 | -26 to 12 | printed |
-| trim DAC span | at least 240 mV | 235 | 237 | 219 | not met, pending |
-| largest trim DAC step | at most 16 mV | 15.7 | 15.9 | 14.7 | met |
-| injector transimpedance against the photodiode | within 5% | -0.9 | -1.0 | -1.7 | met |
+| level after trim, 40 mismatch samples (mV) | within 15 of 0.9 V | -6.6 to 6.0 | -14.2 to 5.2 | -7.1 to 8.4 | met |
+| level after trim, ff at 1.62 V 85 C, 40 samples (mV) | within 15 of 0.9 V | | | -5.9 to 5.8 | met |
+| level before trim, 40 mismatch samples (mV) | printed | -24 to 2 | -126 to -95 | 79 to 103 | printed |
+| trim DAC span (mV) | at least 240 | 214 | 189 | 237 | not met, pending |
+| largest trim DAC step (mV) | at most 16 | 14.3 | 12.6 | 15.8 | met |
+| largest trim DAC step, 40 mismatch samples (mV) | at most 16 | | | 15.7 to 17.8 | not met, pending |
+| trim DAC loop phase margin, codes 0 and 15 (deg) | at least 45 | 78.6 | 76.4 | 80.0 | met |
+| trim DAC output 4 us after the supply ramp, code 15 (mV) | within 1 | -0.06 | -0.28 | -0.02 | met |
+| injector transimpedance against the photodiode (%) | within 5 | -0.41 | -0.99 | -0.40 | met |
 | PRBS7 errors, trimmed at 1.8 V, supply at 1.62 V and 1.98 V | 0 | 0 and 0 | | | met |
 | self-test, trimmed at 1.8 V, supply at 1.62 V and 1.98 V | passes | passes at both | | | met |
-| start-up, distance from the trimmed operating point 3 us after the supply ramp | at most 2 mV | 0.30 | 1.04 | 0.10 | met |
+| start-up, distance from the trimmed operating point 3 us after the supply ramp (mV) | at most 2 | 0.13 | 0.36 | 0.15 | met |
 | start-up, `data` in the dark | stays low | low | low | low | met |
 | model bandwidth against the extracted core | within 10% | | | | no model yet, pending |
 
 ![PRBS7 eye at tt](doc/plots/eye_tt.png)
 
-The eye above is from `make eye` (`signoff sim` of the `prbs` bench at tt, schematic). The RGC loop at fast_hot
-has a loop gain below unity (-4.4 dB in the dark), so it has no crossover. The
-comparator's error at the decision instant, in the direction of a wrong decision, is 3.6, 10.1 and 3.4 mV at tt,
-slow_cold and fast_hot (`prbs`, kick_decision_mv). The sequencer's bench, reset test and flow rows are pending
-until those parts exist. The two start-up rows come from `signoff sim` runs of the `startup` bench at each corner,
-because no sign-off run has included that bench yet.
+The eye above is from `make eye` (`signoff sim` of the `prbs` bench at tt with the extracted core). The
+comparator's error at the decision instant, in the direction of a wrong decision, is 4.5, 3.3 and 5.6 mV at tt,
+slow_cold and fast_hot (`prbs`, kick_decision_mv, same CI run). The sequencer's bench, reset test and flow rows are
+pending until those parts exist. The whole of `.ci/run` took 513 s on a clean clone on 8 cores, 451 s of it the
+receiver's rows.
 
 ## Pins
 
