@@ -41,7 +41,7 @@ def main(argv=None):
     parser.add_argument("--stimulus", required=True)
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--out", required=True)
-    parser.add_argument("--title", default="PRBS7, 100 Mb/s, tt, schematic")
+    parser.add_argument("--title", default="PRBS7, 100 Mb/s, tt, core extracted")
     args = parser.parse_args(argv)
     try:
         bits, start, period, skip, count = eye.read_stimulus(args.stimulus)

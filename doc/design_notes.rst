@@ -385,9 +385,9 @@ n1     14.0 fF        in 11.6, x 1.5
 sense  8.6 fF         vss 5.9, b 2.4
 =====  =============  =========================================
 
-The RGC loop margin of the drawn block is 52.1, 55.9 and 58.0 degrees at tt, slow_cold and fast_hot, and 54.8,
-57.9 and 61.0 without the wiring. Removing groups of capacitors from the extracted netlist gives the shares below,
-in degrees at the three corners. The capacitance between b and x, which x follows through the diode M2, and the
+When the block was first drawn, its RGC loop margin (``signoff run signoff/rgc_input.toml``) was 52.1, 55.9 and
+58.0 degrees at tt, slow_cold and fast_hot, and 54.8, 57.9 and 61.0 without the wiring. Removing groups of
+capacitors from the extracted netlist in those runs gives the shares below, in degrees at the three corners. The capacitance between b and x, which x follows through the diode M2, and the
 rest on x raise the margin a little.
 
 =========================================================  ===================
@@ -400,5 +400,16 @@ all on ``in``                                              1.4, 1.0, 1.3
 all on x                                                   -0.5, -0.5, -0.2
 =========================================================  ===================
 
-No device size was changed. In the whole front end the loop margin is 53.4, 56.7 and 59.2 degrees, against 55.7,
-58.0 and 62.0 with the schematic and its former wire estimates, and the peaking rises by 0.35 to 0.38 dB.
+No device size was changed. With the design as it now stands, the CI run of the README's Results gives a block
+margin of 52.4, 56.5 and 58.2 degrees, against 55.2, 58.0 and 61.6 for the schematic without wire loads
+(``signoff sim signoff/rgc_input.toml loop --schematic``). In the whole front end, with both blocks extracted, the
+margin is 53.7, 57.4 and 59.5 degrees, against 55.2, 58.0 and 61.6 on the schematics of both blocks, and the
+peaking is 0.04, 0.47 and 0 dB against 0.01, 0.88 and 0 dB.
+
+``make eye`` on a fresh clone
+-----------------------------
+
+Once the receiver's configuration took the layout keys of rgc_input and mirror_stage, ``make eye`` on a fresh
+clone gave no value: its ``signoff sim`` found no ``build/layout/rgc_input.gds``, because only ``make test`` drew
+the core. The cause was a missing prerequisite, and ``make eye`` now draws the core (``make layout``) before the
+run. A fresh clone with an empty HOME then made the eye with ``make eye`` alone.

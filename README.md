@@ -138,35 +138,23 @@ and R1 are on vss. The inner nets b and x are labelled in the top cell, where th
 ![rgc_input layout](doc/plots/rgc_input_layout.png)
 
 Each block has a configuration of kind analog whose row simulates the drawn block with the rest of the front end
-as schematics. Both end in SIGNOFF PASS, with no DRC error in the KLayout deck or in Magic.
+as schematics. Both end in SIGNOFF PASS in the CI run of the Results, with no DRC error in the KLayout deck or in
+Magic. The figures below come from that run.
 
 | Figure | mirror_stage | rgc_input |
 |---|---|---|
-| LVS | 7 devices and 6 ports match | 6 devices and 7 ports match |
-| extracted wiring | 94 fF | 184 fF |
-| area | 918 um2 | 859 um2 |
+| LVS (netgen) | 14 devices and 7 nets match uniquely | 13 devices and 9 nets match uniquely |
+| extracted wiring capacitance | 104 fF | 184 fF |
+| area | 1016 um2 | 859 um2 |
 | sign-off row | mirror loop phase margin | RGC loop phase margin |
-| row at tt, slow_cold, fast_hot (deg) | 60.2, 59.7, 62.2 | 52.1, 55.9, 58.0 |
+| row at tt, slow_cold, fast_hot (deg) | 60.4, 59.9, 62.3 | 52.4, 56.5, 58.2 |
 
-The layout fault of mirror_stage (one finger of M9 wired as M8) is caught by LVS.
+The layout fault of mirror_stage (one finger of M9 wired as M8) is caught by its LVS. The circuit fault of the
+receiver's configuration (the drain shared by two M9 fingers wired to vdd, so that M9 is drawn at half the width
+of M8) is caught by the DC transimpedance row, which falls to 63.7 to 65.8 dBOhm in the same CI run.
 
-`signoff/bioisolink.toml` simulates both blocks as extracted (capacitance only) in every row. The table gives
-`signoff sim` of five benches, and in parentheses the same runs on the rgc_input schematic with its former wire
-estimates (mirror_stage extracted in both). The design notes show where the loop margin goes.
-
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| DC transimpedance (dBOhm) | 71.03 (71.03) | 71.91 (71.92) | 69.88 (69.87) |
-| bandwidth (MHz) | 305 (307) | 309 (322) | 281 (277) |
-| peaking (dB) | 0.42 (0.07) | 0.81 (0.43) | 0.45 (0.09) |
-| smallest saturation margin (mV) | 283 (283) | 19.8 (23.9) | 205 (205) |
-| RGC loop phase margin (deg) | 53.4 (55.7) | 56.7 (58.0) | 59.2 (62.0) |
-| RGC loop DC gain (dB) | 9.41 (9.42) | 10.10 (10.27) | 7.79 (7.72) |
-| mirror loop phase margin (deg) | 59.1 (60.6) | 59.2 (60.2) | 61.2 (62.6) |
-| input-referred noise (nA) | 79.7 (79.8) | 77.3 (77.6) | 83.1 (83.0) |
-| injector against photodiode (%) | -0.41 (-0.41) | -0.99 (-0.99) | -0.41 (-0.39) |
-
-The whole receiver sign-off has not been run on the extracted blocks.
+`signoff/bioisolink.toml` simulates both blocks as extracted in every row, and the Results table gives the
+schematic figures of the core beside the extracted ones. The design notes show where the loop margin goes.
 
 ## Use
 
@@ -190,8 +178,8 @@ its final value and the sequencer in reset. The clock has ten rising edges befor
 `st` rises, and reset is released half a cycle after the sixth. The `startup` bench shows the way to that
 operating point: the supply ramps from 0 V in 1 us, the clock starts 20 cycles before the check at 4 us, and reset
 is released half a cycle after its sixth rising edge. It compares `out`, `nbias` and `pbias` with the operating point and checks that
-`data` stays low in the dark. On one core at tt, a `prbs` run takes about 10 minutes, a `selftest` run about 7 and
-a `startup` run about 2.
+`data` stays low in the dark. In the CI run of the Results, with eight runs side by side, a `prbs` run took 4 to
+5 minutes, a `selftest` run 2.3 to 3.1 and a `startup` run 1.
 
 | Folder | Contents |
 |---|---|
