@@ -114,7 +114,8 @@ mirror_stage extracted (capacitance only) unless another run is named.
      - M2 is an NMOS diode from x to b at M3's current density, in its own isolated p-well, so b sits at the level
        of ``in`` and the 60 uA of M6 sets the booster current. M1 is 36/0.25, R1 8.5 kOhm, M3 60 um wide.
      - The own row loop_dc_gain (at least 6 dB): 9.4, 10.1 and 7.8 dB at tt, slow_cold and fast_hot, 6.7 to 10.3 dB
-       at the crossings (``runs/crossings``). loop_pm 53.4, 56.7, 59.2 deg and peaking at most 0.81 dB.
+       at the crossings (``runs/crossings``). loop_pm 53.7, 57.4, 59.5 deg and peaking at most 0.47 dB in the CI
+       run of the README's Results, with the core extracted.
    * - RV2
      - At ff 1.62 V 85 C with low resistors every sample trimmed to code 15 and the level reached -44.6 mV. The
        dark level spread more over supply, resistor and device corners than fifteen steps reach.
