@@ -161,7 +161,8 @@ mirror_stage extracted (capacitance only) unless another run is named.
        ``startup`` bench alone keeps the ramp, with a 1 ns step limit and the clock only in its last cycles. No row
        or corner was dropped.
      - The CI log of the clean clone (``.ci/run``, ``make test``) with both blocks of the core extracted: 513 s
-       on 8 cores, 451 s of it the receiver's rows; a ``prbs`` run took 4 to 5 minutes.
+       and 675 s in two runs on 8 cores, 451 s and 611 s of it the receiver's rows; a ``prbs`` run took 4 to 5
+       minutes.
    * - CR1
      - The self-test window with a fixed vthh (1.085 V) and fixed 10 uA units passes 2.64 to 4.6 kOhm, while the
        transimpedance spans 2.8 kOhm (ss 1.62 V -40 C low R) to 4.2 kOhm (ff 1.98 V 85 C high R). At those

@@ -77,8 +77,8 @@ the netlists that Magic extracted.
 The eye above is from `make eye` (`signoff sim` of the `prbs` bench at tt with the extracted core). The
 comparator's error at the decision instant, in the direction of a wrong decision, is 4.5, 3.3 and 5.6 mV at tt,
 slow_cold and fast_hot (`prbs`, kick_decision_mv, same CI run). The sequencer's bench, reset test and flow rows are
-pending until those parts exist. The whole of `.ci/run` took 513 s on a clean clone on 8 cores, 451 s of it the
-receiver's rows.
+pending until those parts exist. The whole of `.ci/run` took 513 s and 675 s in two runs on clean clones on 8 cores,
+451 s and 611 s of it the receiver's rows, with the same figures.
 
 ## Pins
 
