@@ -92,7 +92,8 @@ The dark level of ``out`` is
 
     V_out = a vdd + (I_M9 - I_M12) R_eq + n I_unit R_eq
 
-with the divider share a = RA/(RA + RB) = 0.451 and R_eq = RA || RB of about 3.96 kOhm. M12 in ``mirror_stage``
+with the divider share a = RA/(RA + RB) = 0.451 and R_eq = RA || RB of 3.87 kOhm (an ngspice operating point of
+RA and RB alone at tt, 27 C, with 0 and 1 uA into ``out``). M12 in ``mirror_stage``
 has the size of M4 and sits on the same ``nbias``, so it takes back the 40 uA that M9 copies in the dark, and the
 reference current leaves no share in the level. In ``trim_dac`` an error amplifier holds ``rset`` at the tap
 vdd/8, an NMOS follower passes vdd/(8 Rset) out of a PMOS diode eight units wide, and each unit carries one
