@@ -143,8 +143,8 @@ mirror_stage extracted (capacitance only) unless another run is named.
      - No run showed a good part passing its self-test under mismatch at fast_hot, where code 7 sat about 20 mV
        above vthh.
      - medium
-     - With the booster acting at the fast corner the transimpedance there rose to 3.1 kOhm, so code 7 sits about
-       45 mV above vthh. ``make selftest-mismatch`` runs 40 samples and records the pass count and each failing
+     - With the booster acting at the fast corner the transimpedance there rose to 3.0 kOhm (69.6 dBOhm in the CI
+       run of the README's Results), so code 7 sits about 45 mV above vthh. ``make selftest-mismatch`` runs 40 samples and records the pass count and each failing
        sample with its margins.
      - ``runs/selftest_mismatch/fast_hot.txt``: 40 of 40 samples pass. Latch B's least margin is 26.5 mV at
        code 7 and 38.4 mV at code 4, with trim residuals up to 9.4 mV.
