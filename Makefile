@@ -8,7 +8,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 include Makefile.seq
 
-.PHONY: all deps gmid stimulus eye layout layout-plot selftest-mismatch test pytest signoff clean
+.PHONY: all deps gmid stimulus eye layout layout-plot selftest-mismatch model-prbs test pytest signoff clean
 
 all: seq stimulus
 
@@ -51,6 +51,13 @@ selftest-mismatch: deps layout
 	$(PYTHON) -m bioisolink.samples build/selftest_mismatch/spec/values.csv --corner fast_hot --samples 40 \
 		--row selftest --min 1 --command "make selftest-mismatch ($(MISMATCH_RUN))" > build/selftest_mismatch.txt
 	cp build/selftest_mismatch.txt runs/selftest_mismatch/fast_hot.txt
+
+MODEL_PRBS_RUN := $(SIGNOFF) sim --out build/model_prbs runs/model_prbs/model_prbs.toml model_prbs
+
+# the record is kept whether the rows are met or not
+model-prbs: deps layout
+	-$(MODEL_PRBS_RUN) > build/model_prbs.log 2>&1
+	{ echo "make model-prbs ($(MODEL_PRBS_RUN))"; echo; cat build/model_prbs.log; } > runs/model_prbs/results.txt
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,78 @@
+`include "disciplines.vams"
+`include "constants.vams"
+
+module afe_model(in, out, iref, inj0, inj1, inj2, trim0, trim1, trim2, trim3, vdd, vss);
+  inout in, out, iref, inj0, inj1, inj2, trim0, trim1, trim2, trim3, vdd, vss;
+  electrical in, out, iref, inj0, inj1, inj2, trim0, trim1, trim2, trim3, vdd, vss;
+  electrical b, y, z, w;
+
+  // defaults are the dark fit at tt
+
+  // input stage
+  parameter real gm3 = 0.356e-3 from (0:inf);
+  parameter real g1 = 55.7e-6 from [0:inf);
+  parameter real a0 = 17.7 from [0:inf);
+  parameter real f_b = 120e6 from (0:inf);
+  parameter real c_in = 118e-15 from [0:inf);
+  parameter real c_gs = 41.9e-15 from [0:inf);
+  parameter real v_in = 0.688;
+  parameter real i_bias = 40.0e-6 from [0:inf);
+
+  // mirror
+  parameter real beta = 1.04 from (0:inf);
+  parameter real f_m = 282e6 from (0:inf);
+  parameter real q_m = 0.656 from (0:inf);
+  parameter real f_z = 651e6 from (0:inf);
+  parameter real f_p = 2.05e9 from (0:inf);
+
+  // load and dark level
+  parameter real r_eq = 3.87e3 from (0:inf);
+  parameter real c_out = 99.2e-15 from [0:inf);
+  parameter real k_div = 0.445 from [0:1];
+  parameter real i_off = 1.12e-6;
+  parameter real g_unit = 2.05e-6 from [0:inf);
+
+  // pins
+  parameter real i_inj = 10.4e-6 from [0:inf);
+  parameter real r_iref = 80e3 from (0:inf);
+  parameter real v_edge = 0.05 from (0:inf);
+
+  real supply, dv, i3, i_r1, code, inject, u;
+
+  analog function real bit;
+    input v, threshold, width;
+    real v, threshold, width;
+    bit = 0.5*(1.0 + tanh((v - threshold)/width));
+  endfunction
+
+  analog begin
+    supply = V(vdd, vss);
+
+    // booster loop: b = -a0 (in - v_in) / (1 + s/wb)
+    dv = V(in, vss) - v_in;
+    I(b) <+ V(b) + a0*dv;
+    I(b) <+ ddt(V(b))/(`M_TWO_PI*f_b);
+
+    // M3 from n1, R1 from b and the gate-source capacitance of M3 from x (x follows b), all into in
+    i3 = i_bias + gm3*(V(b) - dv);
+    i_r1 = g1*(V(b) - dv);
+    inject = i_inj*(bit(V(inj0, vss), supply/2, v_edge) + 2*bit(V(inj1, vss), supply/2, v_edge)
+                    + 4*bit(V(inj2, vss), supply/2, v_edge));
+    I(in, vss) <+ i_bias - i3 - i_r1 + inject + c_in*ddt(V(in, vss)) - c_gs*ddt(V(b) - V(in, vss));
+
+    // mirror pole pair and the doublet at g, states in volts across r_eq
+    u = beta*r_eq*(i3 - i_bias);
+    I(y) <+ ddt(V(y))/(`M_TWO_PI*f_m) - V(z);
+    I(z) <+ ddt(V(z))/(`M_TWO_PI*f_m) + V(z)/q_m + V(y) - u;
+    I(w) <+ ddt(V(w))/(`M_TWO_PI*f_p) + V(w) - V(y);
+
+    // load, divider and trim DAC
+    code = bit(V(trim0, vss), supply/2, v_edge) + 2*bit(V(trim1, vss), supply/2, v_edge)
+           + 4*bit(V(trim2, vss), supply/2, v_edge) + 8*bit(V(trim3, vss), supply/2, v_edge);
+    I(out, vss) <+ (V(out, vss) - k_div*supply - V(w) - ddt(V(w))/(`M_TWO_PI*f_z))/r_eq
+                   - i_off - code*g_unit*supply + c_out*ddt(V(out, vss));
+
+    // reference input
+    I(iref, vss) <+ V(iref, vss)/r_iref;
+  end
+endmodule
