@@ -8,7 +8,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 include Makefile.seq
 
-.PHONY: all deps gmid stimulus eye layout layout-plot selftest-mismatch model-prbs test pytest signoff clean
+.PHONY: all deps gmid stimulus eye layout layout-plot plots selftest-mismatch model-prbs test pytest signoff clean
 
 all: seq stimulus
 
@@ -41,6 +41,12 @@ layout-plot: layout
 		$(KLAYOUT) -zz -r layout/plot.py -rd gds=build/layout/$$cell.gds \
 			-rd png=doc/plots/$${cell}_layout.png || exit 1; \
 	done
+
+# datasheet curves from the sign-off run that `make test` leaves in build/signoff/bioisolink
+plots: layout-plot
+	$(PYTHON) -m bioisolink.plot curves build/signoff/bioisolink/spec --out doc/plots
+	$(PYTHON) -m bioisolink.plot eye build/signoff/bioisolink/spec/prbs/tt/prbs.txt \
+		--stimulus benches/prbs7.inc --vdd 1.8 --out doc/plots/eye_tt.png
 
 MISMATCH := runs/selftest_mismatch/fast_hot.toml
 MISMATCH_RUN := $(SIGNOFF) sim --out build/selftest_mismatch $(MISMATCH) selftest

@@ -67,6 +67,8 @@ xrep10 vdd xafe.n1 xafe.xmirror.g xafe.xmirror.g nfet_replica w=32 l=1 nf=8
 xrep11 xafe.xmirror.g xafe.nbias 0 0 nfet_replica w=24 l=1 nf=6
 
 .control
+set wr_singlescale
+set wr_vecnames
 let zt_worst = 1e3
 let bw_worst = 1e12
 let pk_worst = -1e3
@@ -76,6 +78,11 @@ foreach current 0 40u
   alter ipd dc=$current
   ac dec 50 1e3 3e9
   let zt = vdb(out)
+  if $current = 0
+    wrdata zt_dark.txt zt
+  else
+    wrdata zt_light.txt zt
+  end
   meas ac zt_lf find zt at=1e3
   meas ac zt_max max zt
   let floor3 = zt_lf - 3

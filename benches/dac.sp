@@ -19,6 +19,7 @@ while code < 16
   let code = code + 1
 end
 compose level values $levels
+echo $levels > levels.txt
 let steps = level[1,15] - level[0,14]
 let span_mv = 1e3*(level[15] - level[0])
 let step_max_mv = 1e3*maximum(steps)

@@ -1,6 +1,7 @@
-"""Plots for the datasheet: the PRBS eye at the slicer input.
+"""Plots for the datasheet, from the files that the sign-off benches write.
 
 `python3 -m bioisolink.plot eye WAVES --stimulus INC --vdd V --out PNG`
+`python3 -m bioisolink.plot curves SPEC_FOLDER --out FOLDER` (transimpedance, noise density, trim levels)
 """
 
 import argparse
@@ -34,18 +35,102 @@ def eye_plot(waves, bits, start, period, skip, count, vdd, path, title):
     return result
 
 
+CORNERS = {"tt": "tt, 1.8 V, 27 C", "slow_cold": "ss, 1.62 V, -40 C", "fast_hot": "ff, 1.98 V, 85 C"}
+
+
+class PlotError(Exception):
+    pass
+
+
+def read_columns(path, count):
+    """The first `count` columns of a wrdata file with a header line, or of a file of one row."""
+    try:
+        rows = numpy.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise PlotError(f"cannot read {path}: {error}") from error
+    if rows.shape[0] < 2 or rows.shape[1] < count:
+        raise PlotError(f"{path} holds fewer than two rows of {count} columns")
+    return [rows[:, index] for index in range(count)]
+
+
+def read_levels(path):
+    try:
+        levels = [float(word) for word in open(path).read().split()]
+    except (OSError, ValueError) as error:
+        raise PlotError(f"cannot read {path}: {error}") from error
+    if len(levels) != 16:
+        raise PlotError(f"{path} holds {len(levels)} levels, not 16")
+    return levels
+
+
+def curves(spec, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
+    for corner, label in CORNERS.items():
+        frequency, zt = read_columns(f"{spec}/ac/{corner}/zt_dark.txt", 2)
+        axes.semilogx(frequency, zt, label=label)
+    axes.set_xlim(1e5, 3e9)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("transimpedance (dBOhm)")
+    axes.set_title("transimpedance, 1 pF photodiode, dark, core extracted", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(f"{folder}/transimpedance.png")
+    pyplot.close(figure)
+
+    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
+    for corner, label in CORNERS.items():
+        frequency, density = read_columns(f"{spec}/noise/{corner}/density_dark.txt", 2)
+        axes.loglog(frequency, density * 1e12, label=label)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (pA/sqrt(Hz))")
+    axes.set_title("input-referred noise density, dark, core extracted, .noise", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(f"{folder}/noise_density.png")
+    pyplot.close(figure)
+
+    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
+    for corner, label in CORNERS.items():
+        axes.plot(range(16), read_levels(f"{spec}/dac/{corner}/levels.txt"), marker="o", markersize=3,
+                  label=label)
+    axes.axhline(0.9, color="gray", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("dark level of out (V)")
+    axes.set_title("output level against trim code, core extracted", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(f"{folder}/trim_levels.png")
+    pyplot.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("kind", choices=["eye"])
-    parser.add_argument("waves")
-    parser.add_argument("--stimulus", required=True)
-    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("kind", choices=["eye", "curves"])
+    parser.add_argument("source", help="the prbs waves for an eye, the spec folder of a sign-off run for curves")
+    parser.add_argument("--stimulus")
+    parser.add_argument("--vdd", type=float)
     parser.add_argument("--out", required=True)
     parser.add_argument("--title", default="PRBS7, 100 Mb/s, tt, core extracted")
     args = parser.parse_args(argv)
+    if args.kind == "curves":
+        try:
+            curves(args.source, args.out)
+        except PlotError as error:
+            print(f"plot: error: {error}", file=sys.stderr)
+            return 2
+        return 0
+    if args.stimulus is None or args.vdd is None:
+        parser.error("an eye needs --stimulus and --vdd")
     try:
         bits, start, period, skip, count = eye.read_stimulus(args.stimulus)
-        result = eye_plot(eye.read_waves(args.waves), bits, start, period, skip, count, args.vdd, args.out, args.title)
+        result = eye_plot(eye.read_waves(args.source), bits, start, period, skip, count, args.vdd, args.out, args.title)
     except eye.EyeError as error:
         print(f"plot: error: {error}", file=sys.stderr)
         return 2

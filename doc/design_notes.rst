@@ -248,8 +248,27 @@ The eye of that run was measured again against the earlier stimulus (``git show`
 Sequencer netlist
 -----------------
 
-Yosys ``write_spice`` joins nets with voltage-source jumpers and uses the Liberty pin order. The netlist is
-written from the Yosys JSON by ``scripts/seq_netlist.py``, in the pin order of the kit's SPICE cells.
+The receiver benches simulate the routed sequencer. ``flow/run_flow.sh`` takes ``rtl/selftest_seq.sv`` through
+the kit's stock OpenROAD flow (sky130hd, 10 ns, slow and fast corners with a 5% derate) and writes the routed
+design with ``write_cdl`` and the kit's CDL masters, whose pin order is that of the kit's SPICE cells for all 437
+cells. ``scripts/seq_cdl.py`` then orders the ports, maps ``inj[k]`` to ``injk`` and the supplies to ``vdd`` and
+``vss``, and turns escaped names such as ``regs\[9\]`` into plain ones. It refuses names that would collide,
+also in case alone, since ngspice ignores case. The netlist has 103 cells, 28 of them taps, and two clean builds
+gave the same bytes. Before the flow, a netlist written from Yosys's JSON in the kit's pin order served, because
+Yosys ``write_spice`` joins nets with voltage-source jumpers and uses the Liberty pin order.
+
+A first request for ``6_final.cdl`` alone failed with STA-0340, since the flow's CDL step reads ``6_final.sdc``
+without depending on it, and a request for ``6_final.sdc`` first failed on a clean run. The script asks for
+``6_final.v``, ``6_final.sdc`` and ``6_final.cdl`` in that order. ``report_worst_slack -corner`` does not exist in
+this OpenROAD (STA-0562), so a hook at the end of the flow extracts each corner with its own rules and writes a
+``report_checks`` report for each, from which ``bioisolink/flow.py`` reads the worst slack. Without a setup
+margin the path from ``above``, which arrives 3.5 ns after the falling edge, kept 0.18 ns at the slow corner, and
+``SETUP_SLACK_MARGIN = 0.3`` gives it 0.36 ns. The platform sets ``CDL_FILE`` after the design configuration, so
+the kit's CDL is passed on the make command line.
+
+A transistor-level run of the routed netlist alone (tt, 350 ns, reset released at 40 ns, ``st`` dropped at
+300 ns) matched Icarus on the RTL in 204 of 204 samples of ``inj``, ``en_hi``, ``st_done`` and ``st_pass``, taken
+1 ns before each rising edge.
 
 Equations
 ---------
@@ -414,3 +433,62 @@ Once the receiver's configuration took the layout keys of rgc_input and mirror_s
 clone gave no value: its ``signoff sim`` found no ``build/layout/rgc_input.gds``, because only ``make test`` drew
 the core. The cause was a missing prerequisite, and ``make eye`` now draws the core (``make layout``) before the
 run. A fresh clone with an empty HOME then made the eye with ``make eye`` alone.
+
+Front-end model
+---------------
+
+``model/afe_model.va`` holds the front end as equations, with the ports of ``afe``. The input stage is the node
+``in`` with its own capacitance, the booster gain a0/(1 + s/wb) from ``in`` to b (x follows b), M3's
+transconductance and R1 from b into ``in``, and M3's gate-source capacitance, which carries a current from x into
+``in`` that never reaches n1. The current gain to n1 is then alpha = gm3/(gm3 + g1) at DC. The mirror copies that
+current with the gain beta through a pole pair (f_m, q_m) and a zero-pole doublet (f_z, f_p) at g, into R_eq with
+the node capacitance c_out. The dark level is k_div vdd + R_eq (i_off + code g_unit vdd), and the injector draws
+i_inj a code step. ``bioisolink/model.py`` writes the same equations for the fit.
+
+The ``model`` bench (``bioisolink/model_bench.py``) runs both drawn blocks as extracted at the corner in one deck
+of two separate fixtures (``benches/model_blocks.sp``). The input stage sees the photodiode and the injector, with
+n1 held by a source at the level where the mirror puts it. The mirror stage is fed by a current source with the
+current of M3, with the output capacitance of the input stage at n1 (measured in the same deck), and loaded by the
+trim DAC, the comparator and 30 fF as in the core. Both run at 0 and 40 uA. The fit takes the input impedance and
+the current gain of the input stage, the output impedance and the transimpedance of the mirror stage, up to
+1 GHz. The model then runs in the ``ac`` bench's fixture, with the comparator as transistors, against the
+``ac`` deck itself on the extracted core.
+
+Cascade of measured responses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt the product of the two blocks' measured responses has a bandwidth of 301.8 MHz at 0 uA, where the core
+has 285.8 MHz. In the core n1 is not held, and its swing reaches x through M3's gate-drain capacitance. The model
+leaves that coupling out, so it reads 4 to 6% high at every corner (5.7, 5.7 and 3.9% at tt, slow_cold and
+fast_hot in ``signoff sim signoff/bioisolink.toml model``).
+
+First forms of the fit
+~~~~~~~~~~~~~~~~~~~~~~
+
+The first input stage had no gate-source path. Its fit followed the input impedance but put the peak of the
+current gain at 1.48 where the block gives 1.30, and the model's bandwidth came out at 336 MHz for a cascade of
+302 MHz. With the gate-source capacitance the residual fell from 0.05 to 0.018 and the peak to 1.33. The first
+mirror was a pole pair alone, whose fit gave 179 MHz for a block of 207 MHz, since the block's phase falls well
+before its magnitude does. The doublet at g brought the mirror's fit to 208 MHz.
+
+ngspice in the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A vector made by ``let`` after an analysis belongs to that analysis's plot and is gone after the next one, so the
+block deck declares its scalars before the first analysis and writes each sweep's data right after it. The core
+deck gave 289.3 MHz where the ``ac`` bench gives 285.8 MHz when it ran without sign-off's start-up file
+(``ngbehavior=hsa``). Run as a command bench it inherits that file through ``SPICE_USERINIT_DIR``, and the two
+agree. A current ``pwl`` source can't read its points from a file in ngspice 45, so the long record feeds its
+photocurrent through an XSPICE ``filesource``.
+
+Long PRBS on the model
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-prbs`` runs ``bioisolink/model_prbs.py`` at the three corners (``runs/model_prbs``). The model, fitted
+at the corner, receives 32,767 bits of PRBS15 at 100 Mb/s plus a seeded noise current at ``in`` whose density is
+the extracted core's input-referred density from ``.noise`` (the larger of 0 and 40 uA at each frequency, up to
+1 GHz). ``out`` is sampled once a bit at the phase of the largest Q. The first band integral of the density
+stopped at the last sweep point below 60 MHz and read 9% low, which its test caught, and the band edges are now
+interpolated. The noise of the stimulus in the 1 kHz to 60 MHz band comes within 3% of the ``.noise`` figure at
+each corner. The Q factor is 87 to 99, set by the spread that intersymbol interference leaves, not by noise, so
+the bit error ratio that it implies is far below any that a record could show.
