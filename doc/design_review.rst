@@ -39,7 +39,7 @@ mirror_stage extracted (capacitance only) unless another run is named.
      - high
      - The divider and the DAC unit were set from simulation: steps of 15.7, 15.9 and 14.7 mV at tt, slow and
        fast.
-     - ``dac`` and ``trim`` at every corner. The crossings have not been run yet.
+     - ``dac`` and ``trim`` at every corner, and the crossings in ``runs/crossings`` (see RV2 and RV4).
    * - DR4
      - Slow corner, booster gain near 5. The signal transfer is not T/(1+T), so 50 to 60 degrees of margin still
        allowed 1.8 to 2 dB of peaking, and node x was left out of the loop.

@@ -1,0 +1,32 @@
+Dark level of the front-end model at every trim code
+.include part.inc
+
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+cpd in 0 1p
+vinj inj 0 0
+
+* trim pins, stepped in .control
+et0 trim0 0 vdd 0 0
+et1 trim1 0 vdd 0 0
+et2 trim2 0 vdd 0 0
+et3 trim3 0 vdd 0 0
+
+n1 in out iref inj inj inj trim0 trim1 trim2 trim3 vdd 0 afe
+
+.control
+set num_threads=1
+pre_osdi ../afe_model.osdi
+let code = 0
+while code < 16
+  alter et0 gain=code - 2*floor(code/2)
+  alter et1 gain=floor(code/2) - 2*floor(code/4)
+  alter et2 gain=floor(code/4) - 2*floor(code/8)
+  alter et3 gain=floor(code/8)
+  op
+  let level = v(out)
+  echo trim_level $&code $&level
+  let code = code + 1
+end
+.endc
+.end
