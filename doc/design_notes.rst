@@ -492,3 +492,27 @@ stopped at the last sweep point below 60 MHz and read 9% low, which its test cau
 interpolated. The noise of the stimulus in the 1 kHz to 60 MHz band comes within 3% of the ``.noise`` figure at
 each corner. The Q factor is 87 to 99, set by the spread that intersymbol interference leaves, not by noise, so
 the bit error ratio that it implies is far below any that a record could show.
+
+Sequencer bench
+---------------
+
+The ``seq`` bench (``bioisolink/seqbench.py``) runs the RTL in Icarus through ngspice's ``d_cosim``, with one input
+vector and one output vector (``benches/seq/seq_cosim.sv``), around the Verilog-A front end and a model of the two
+latches as continuous comparators (``model/window_model.va``). ``out`` is settled and still over the four sample
+cycles of each code, so the sequencer's own rising-edge sample reads what the clocked latches would decide. Each
+part is trimmed first by a search over the 16 codes on the model. Parts whose transimpedance lies outside the
+window are made by scaling r_eq on the model card (2.1 kOhm and 5.6 kOhm, each a fifth or more outside 2.64 to
+4.6 kOhm), and a stuck latch by a parameter of the window model. The expected pairs, st_done and st_pass of each
+case are worked out from out = 0.9 V + Zt x code x 10 uA against 0.97 V and 1.085 V, and st_done must rise 63 clock
+edges after the first edge that sees ``st`` (two synchroniser flops, one idle cycle and three codes of 20 cycles).
+The reset test drives every input from 0, 1 or x with a fixed seed and counts unknown output bits in reset and
+over 32 cycles after it, on the RTL and on the routed netlist of ``make seq`` with the kit's functional cell
+models.
+
+``above`` is a keyword of Verilog-AMS, so the window model's output for latch B is named ``high``. ngspice exits 0
+when ``d_cosim`` can't open its ``.vvp`` file and writes waveforms with the outputs held at 0, so the bench fails
+on that message and on any warning. In one run under pytest ngspice hung there instead, using no CPU, so the bench
+loads the compiled sequencer with ``vvp -n`` before ngspice starts. Parameters in braces are not expanded inside
+``.control``, so the case deck uses a ``.tran`` line and ``run``. The code-7 fault (``tests/faults``) makes four of
+the 87 checks fail: st_pass of the good part, of the part too low for the window, of latch B stuck at 0 and of the
+fresh run after a reset.
