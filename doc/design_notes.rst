@@ -119,7 +119,11 @@ M9 sees a larger V_SD than M8, and from the DC current of R1, and it moves the l
 slow and fast transistors. The mismatch over 40 samples is 4 to 6 mV (sigma) at code 0, mostly from M8/M9 and
 M12/M4 (load resistors twice as wide moved it by only 0.2 mV), and about 1 mV more at code 15. With mismatch the
 largest step reaches 17.8 mV at fast_hot (``runs/trim_step/mismatch.txt``), which stays open, because a smaller
-nominal step leaves the slow corner short of reach.
+nominal step leaves the slow corner short of reach. Units of four times the gate area halve the sigma of the step
+(0.28 mV) and meet the row at 15.98 mV with a set resistor of 32.45 um, but code 15 at slow_cold then loses fifteen
+times the smaller step and the trimmed level there reaches -21.2 mV. At 31.40 um both miss (16.49 mV and
+-15.4 mV). The four-fold unit gates also moved the gate filter of XRF (0.35/100) to about 90 kHz, and ``dac_start``
+missed by 60 mV until XRF was shortened to 0.35/25 (``runs/trim_step/attempt3.txt``).
 
 With the trim code held, the level follows 0.53 of any supply change (``trim`` at 1.62, 1.8 and 1.98 V with the
 code of 1.8 V: 0.527 at tt, 0.526 at slow_cold and 0.524 at fast_hot). The span row stays open, because a step

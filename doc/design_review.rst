@@ -179,7 +179,9 @@ mirror_stage extracted (capacitance only) unless another run is named.
      - With mismatch the DAC step exceeds 16 mV at 1.98 V: 17.8 mV in the worst of 40 samples at fast_hot, with
        15.8 mV nominal.
      - medium
-     - None. A nominal step small enough for 3 sigma leaves the slow corner short of reach (``runs/trim_step``).
+     - None. A nominal step small enough for 3 sigma leaves the slow corner short of reach. Units of four times the
+       area halve the sigma and meet this row at 15.98 mV, but the smaller step leaves the trimmed level at slow_cold
+       at -21.2 mV (``runs/trim_step/attempt3.txt``).
      - The own row trim_step_mismatch, unmet and listed in ``signoff/pending``.
    * - CR3
      - The dark level's share of a supply change depends on the code (about 0.48 at code 0, 0.53 at code 6, 0.61
