@@ -29,8 +29,10 @@ current of M9, so the dark level of `out` is 0.451 of the supply plus the DAC cu
 unit current is vdd/(8 Rset) on the load's poly, so its step follows the supply and not the resistor corner. Light
 raises `out` by about 3.5 kOhm times the photocurrent. Every analog block is a hand-written SPICE subcircuit in
 `spice/` on nfet_01v8, pfet_01v8 and res_high_po, with junction areas, and with estimated wire loads until the
-block is drawn (rgc_input and mirror_stage are drawn). The sequencer is SystemVerilog in `rtl/`, synthesised to
-sky130_fd_sc_hd cells, and its transistors are simulated with the rest.
+block is drawn (rgc_input and mirror_stage are drawn). The sequencer is SystemVerilog in `rtl/`, taken through the
+kit's stock OpenROAD flow (sky130hd), and the transistors of its routed netlist are simulated with the rest. A
+Verilog-A model of the front end (`model/afe_model.va`) is fitted to the drawn blocks at each corner. The
+datasheet is `doc/datasheet.rst`.
 
 ## Results
 
@@ -70,15 +72,24 @@ the netlists that Magic extracted.
 | self-test, trimmed at 1.8 V, supply at 1.62 V and 1.98 V | passes | passes at both | | | met |
 | start-up, distance from the trimmed operating point 3 us after the supply ramp (mV) | at most 2 | 0.13 | 0.36 | 0.15 | met |
 | start-up, `data` in the dark | stays low | low | low | low | met |
-| model bandwidth against the extracted core | within 10% | | | | no model yet, pending |
+| model bandwidth against the extracted core (%) | within 10 | 5.7 | 5.7 | 3.9 | met |
+| model DC transimpedance against the extracted core (%) | printed | 0.71 | 0.65 | 0.94 | printed |
+| sequencer bench failures (87 checks, nine cases) | 0 | 0 | | | met |
+| unknown outputs after reset, RTL and routed netlist | 0 | 0 | | | met |
+| sequencer routing violations | 0 | 0 | | | met |
+| sequencer setup and hold slack, slow corner, 5% derate (ns) | at least 0 | 0.36 and 0.64 | | | met |
+| sequencer setup and hold slack, fast corner, 5% derate (ns) | at least 0 | 1.04 and 0.16 | | | met |
 
 ![PRBS7 eye at tt](doc/plots/eye_tt.png)
 
 The eye above is from `make eye` (`signoff sim` of the `prbs` bench at tt with the extracted core). The
 comparator's error at the decision instant, in the direction of a wrong decision, is 4.5, 3.3 and 5.6 mV at tt,
-slow_cold and fast_hot (`prbs`, kick_decision_mv, same CI run). The sequencer's bench, reset test and flow rows are
-pending until those parts exist. The whole of `.ci/run` took 513 s and 675 s in two runs on clean clones on 8 cores,
-451 s and 611 s of it the receiver's rows, with the same figures.
+slow_cold and fast_hot (`prbs`, kick_decision_mv, same CI run). The model rows come from the `model` bench, which
+fits the Verilog-A model to the drawn blocks at each corner and runs it against the `ac` deck on the extracted
+core. The sequencer rows come from the `seq` bench (the RTL in Icarus through d_cosim, around the Verilog-A front
+end and window models in ngspice, and a reset test of the RTL and of the routed netlist) and from the `flow`
+bench (the stock OpenROAD flow at 10 ns, timed at the kit's slow and fast corners). The whole of `.ci/run` took
+CI_SECONDS s on a clean clone on 8 cores.
 
 ## Pins
 
@@ -165,13 +176,18 @@ make eye     # the receiver's PRBS7 eye at the typical corner, into doc/plots/ey
 make test    # the Python tests, the layout, every configuration in signoff/, then the pending list
 ```
 
-The project needs the sign-off command `signoff`, which is installed on the design machines with ngspice, Yosys,
-Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
+The project needs the sign-off command `signoff`, which is installed on the design machines with ngspice, OpenVAF,
+Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Magic, Netgen, KLayout and the SKY130
+kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that everything that failed stands in `signoff/pending` with its reason, and `make test` prints that list.
 `make gmid` writes the gm/ID tables of the kit's devices into `build/gmid`, and `python3 -m bioisolink.headroom`
-prints the slow-corner stacks from them. `make seq` rebuilds the sequencer netlist `spice/selftest_seq.spice`,
-and `make stimulus` rebuilds the PRBS7 source `benches/prbs7.inc`. Both are generated and committed, as is the layout
-plot of `make layout-plot`. The GDS stays in `build/layout`.
+prints the slow-corner stacks from them. `make seq` runs the stock flow on the sequencer (`flow/run_flow.sh`) and
+rebuilds its routed transistor netlist `spice/selftest_seq.spice` from the flow's `write_cdl`, and `make stimulus`
+rebuilds the PRBS7 source `benches/prbs7.inc`. Both are generated and committed. `make plots` redraws the
+datasheet's curves and the layout plots from the sign-off run that `make test` leaves in `build/signoff`. The GDS
+stays in `build/layout`. Longer runs are make targets whose records stay in `runs/`: `make model-prbs` (a
+32,767-bit PRBS15 with input noise on the model at the three corners, `runs/model_prbs`) and `make
+selftest-mismatch`.
 
 The `prbs` and `selftest` benches start from the operating point of their trim search, with the supply flat at
 its final value and the sequencer in reset. The clock has ten rising edges before the PRBS pattern and nine before
@@ -185,9 +201,11 @@ is released half a cycle after its sixth rising edge. It compares `out`, `nbias`
 |---|---|
 | spice | one subcircuit a block, and the levels afe, window_comparator and receiver |
 | benches | ngspice decks of the sign-off benches |
-| rtl, scripts | the sequencer and its synthesis |
+| rtl | the sequencer |
+| flow, scripts | the sequencer's stock OpenROAD flow and the step from its CDL to SPICE |
+| model | Verilog-A models of the front end and of the window comparator |
 | layout | the layout script of the amplifier core and its plot |
-| bioisolink | gm/ID tables, the RGC equations, the eye measurement and the plots |
+| bioisolink | gm/ID tables, the RGC equations, the eye measurement, the model fit, the sequencer bench and the plots |
 | signoff | the configurations, the locked limits and the pending list |
 | tests | pytest tests, test inputs (cases) and planted faults |
 | doc | design notes, the design-review table and plots |
