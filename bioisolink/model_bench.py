@@ -14,7 +14,6 @@ import sys
 from dataclasses import asdict
 from pathlib import Path
 
-import numpy as np
 
 from bioisolink import model
 
@@ -220,24 +219,32 @@ def run(folder, header, netlist):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def command(name, runner, argv=None, **options):
+    """Run a bench command on the corner that signoff gives, print its figures, and return the exit status.
+
+    options maps extra integer arguments to their defaults.
+    """
+    parser = argparse.ArgumentParser(prog=name)
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    for option, default in options.items():
+        parser.add_argument(f"--{option}", type=int, default=default)
     args = parser.parse_args(argv)
-    for name in ("out", "header", "netlist"):
-        if not getattr(args, name):
-            parser.error(f"--{name} is not given and its SIGNOFF_ variable is not set")
+    for path in ("out", "header", "netlist"):
+        if not getattr(args, path):
+            parser.error(f"--{path} is not given and its SIGNOFF_ variable is not set")
+    extra = {option: getattr(args, option) for option in options}
     try:
-        figures = run(Path(args.out).resolve(), Path(args.header).resolve(), Path(args.netlist).resolve())
+        figures = runner(Path(args.out).resolve(), Path(args.header).resolve(), Path(args.netlist).resolve(),
+                         **extra)
     except (BenchError, model.ModelError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.4g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command("model", run))

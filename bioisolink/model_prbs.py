@@ -6,12 +6,10 @@ corner's block runs, the extracted core's .noise gives the noise density at
 is taken as an ideal sampler of `out` against vthm, once per bit.
 """
 
-import argparse
 import json
 import math
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 from scipy.special import log_ndtr
@@ -274,26 +272,5 @@ def run(folder, header, netlist, bits=BITS, seed=SEED):
     }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--bits", type=int, default=BITS)
-    args = parser.parse_args(argv)
-    for name in ("out", "header", "netlist"):
-        if not getattr(args, name):
-            parser.error(f"--{name} is not given and its SIGNOFF_ variable is not set")
-    try:
-        figures = run(Path(args.out).resolve(), Path(args.header).resolve(), Path(args.netlist).resolve(),
-                      bits=args.bits)
-    except (BenchError, model_bench.model.ModelError) as error:
-        print(f"model_prbs: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(model_bench.command("model_prbs", run, bits=BITS))

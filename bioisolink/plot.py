@@ -63,6 +63,16 @@ def read_levels(path):
     return levels
 
 
+def finish(figure, axes, path, xlabel, ylabel, title):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def curves(spec, folder):
     import matplotlib
     matplotlib.use("Agg")
@@ -73,26 +83,16 @@ def curves(spec, folder):
         frequency, zt = read_columns(f"{spec}/ac/{corner}/zt_dark.txt", 2)
         axes.semilogx(frequency, zt, label=label)
     axes.set_xlim(1e5, 3e9)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("transimpedance (dBOhm)")
-    axes.set_title("transimpedance, 1 pF photodiode, dark, core extracted", fontsize=9)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(f"{folder}/transimpedance.png")
+    finish(figure, axes, f"{folder}/transimpedance.png", "frequency (Hz)", "transimpedance (dBOhm)",
+           "transimpedance, 1 pF photodiode, dark, core extracted")
     pyplot.close(figure)
 
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
     for corner, label in CORNERS.items():
         frequency, density = read_columns(f"{spec}/noise/{corner}/density_dark.txt", 2)
         axes.loglog(frequency, density * 1e12, label=label)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input noise (pA/sqrt(Hz))")
-    axes.set_title("input-referred noise density, dark, core extracted, .noise", fontsize=9)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(f"{folder}/noise_density.png")
+    finish(figure, axes, f"{folder}/noise_density.png", "frequency (Hz)", "input noise (pA/sqrt(Hz))",
+           "input-referred noise density, dark, core extracted, .noise")
     pyplot.close(figure)
 
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
@@ -100,13 +100,8 @@ def curves(spec, folder):
         axes.plot(range(16), read_levels(f"{spec}/dac/{corner}/levels.txt"), marker="o", markersize=3,
                   label=label)
     axes.axhline(0.9, color="gray", linewidth=0.8, linestyle="--")
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("dark level of out (V)")
-    axes.set_title("output level against trim code, core extracted", fontsize=9)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(f"{folder}/trim_levels.png")
+    finish(figure, axes, f"{folder}/trim_levels.png", "trim code", "dark level of out (V)",
+           "output level against trim code, core extracted")
     pyplot.close(figure)
 
 
