@@ -68,9 +68,11 @@ Electrical characteristics
 
 Minimum and maximum are taken over the three sign-off corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
 high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Typical is tt. The source column says which netlist
-made each figure and which run. "Extracted" is the receiver with rgc_input and mirror_stage extracted from their
-layout (capacitance only) and every other block as its schematic, in the sign-off run ``signoff run
-signoff/bioisolink.toml`` that ``make test`` makes. "Model" is the Verilog-A front end fitted at each corner.
+made each figure and which bench. "Extracted" is the receiver with rgc_input and mirror_stage extracted from
+their layout (capacitance only) and every other block as its schematic, in the sign-off run ``signoff run
+signoff/bioisolink.toml --release`` (``runs/release/result.txt``), whose figures the CI run of ``make test``
+repeats. "Model" is the Verilog-A front end fitted at each corner in the same run. Figures that name a folder of
+``runs/`` come from that record.
 Rows with 40 samples give the range over 40 fixed mismatch samples.
 
 .. list-table::
@@ -134,12 +136,12 @@ Rows with 40 samples give the range over 40 fixed mismatch samples.
    * - vertical eye opening at the slicer input
      - 122
      - 138
-     - 151
+     - 145
      - mV
      - extracted, ``prbs``
    * - supply power while receiving
      -
-     - 0.780
+     - 0.807
      -
      - mW
      - extracted, ``prbs``
@@ -181,7 +183,7 @@ Rows with 40 samples give the range over 40 fixed mismatch samples.
      - extracted, ``inject``
    * - distance from the operating point 3 us after a 1 us supply ramp
      -
-     - 0.13
+     - 0.14
      - 0.36
      - mV
      - extracted, ``startup``

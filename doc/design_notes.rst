@@ -493,8 +493,9 @@ at the corner, receives 32,767 bits of PRBS15 at 100 Mb/s plus a seeded noise cu
 the extracted core's input-referred density from ``.noise`` (the larger of 0 and 40 uA at each frequency, up to
 1 GHz). ``out`` is sampled once a bit at the phase of the largest Q. The first band integral of the density
 stopped at the last sweep point below 60 MHz and read 9% low, which its test caught, and the band edges are now
-interpolated. The noise of the stimulus in the 1 kHz to 60 MHz band comes within 3% of the ``.noise`` figure at
-each corner. The Q factor is 87 to 99, set by the spread that intersymbol interference leaves, not by noise, so
+interpolated. The noise of the stimulus in the 1 kHz to 60 MHz band comes within 0.2% of the integral of the
+density that made it (76.7, 71.7 and 82.4 nA at tt, slow_cold and fast_hot), which lies 2.6 to 3.0% above the
+``noise`` bench's figure, ngspice's own integral over a sweep that ends at 60 MHz. The Q factor is 87 to 99, set by the spread that intersymbol interference leaves, not by noise, so
 the bit error ratio that it implies is far below any that a record could show.
 
 Sequencer bench

@@ -36,8 +36,9 @@ datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/bioisolink.toml` that `make test` made in CI
-on a clean clone, with rgc_input and mirror_stage extracted from their layout (capacitance only) and every other
+Every figure below comes from the sign-off run `signoff run signoff/bioisolink.toml --release`
+(`runs/release/result.txt`), which runs the same benches as `make test` and whose figures the CI run on a clean
+clone repeats, with rgc_input and mirror_stage extracted from their layout (capacitance only) and every other
 block as its schematic, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and
 fast_hot (ff, 1.98 V, 85 C, low R and C). For the rows of the amplifier core the figure in parentheses is the same
 bench on the schematics of both blocks, which carry no wire-load estimates once drawn (`signoff sim
@@ -56,8 +57,8 @@ the netlists that Magic extracted.
 | input-referred noise, 1 kHz to 60 MHz, .noise estimate (nA) | at most 150 | 74.7 (74.8) | 69.9 (70.3) | 80.1 (80.0) | met |
 | least saturation margin, code 7 and 40 uA (mV) | at least 0 | 283 (283) | 19.8 (23.9) | 205 (205) | met |
 | PRBS7 errors at 100 Mb/s, 0 to 40 uA | 0 | 0 | 0 | 0 | met |
-| vertical eye opening (mV) | at least 60 | 138 | 151 | 122 | met |
-| supply power while receiving (mW) | at most 1.1 | 0.780 | | | met |
+| vertical eye opening (mV) | at least 60 | 138 | 145 | 122 | met |
+| supply power while receiving (mW) | at most 1.1 | 0.807 | | | met |
 | self-test from the st pin | passes | passes | passes | passes | met |
 | level after trim, 40 mismatch samples (mV) | within 15 of 0.9 V | -6.6 to 6.0 | -14.2 to 5.2 | -7.1 to 8.4 | met |
 | level after trim, ff at 1.62 V 85 C, 40 samples (mV) | within 15 of 0.9 V | | | -5.9 to 5.8 | met |
@@ -70,7 +71,7 @@ the netlists that Magic extracted.
 | injector transimpedance against the photodiode (%) | within 5 | -0.41 | -0.99 | -0.40 | met |
 | PRBS7 errors, trimmed at 1.8 V, supply at 1.62 V and 1.98 V | 0 | 0 and 0 | | | met |
 | self-test, trimmed at 1.8 V, supply at 1.62 V and 1.98 V | passes | passes at both | | | met |
-| start-up, distance from the trimmed operating point 3 us after the supply ramp (mV) | at most 2 | 0.13 | 0.36 | 0.15 | met |
+| start-up, distance from the trimmed operating point 3 us after the supply ramp (mV) | at most 2 | 0.14 | 0.36 | 0.15 | met |
 | start-up, `data` in the dark | stays low | low | low | low | met |
 | model bandwidth against the extracted core (%) | within 10 | 5.7 | 5.7 | 3.9 | met |
 | model DC transimpedance against the extracted core (%) | printed | 0.71 | 0.65 | 0.94 | printed |
@@ -83,8 +84,8 @@ the netlists that Magic extracted.
 ![PRBS7 eye at tt](doc/plots/eye_tt.png)
 
 The eye above is from `make eye` (`signoff sim` of the `prbs` bench at tt with the extracted core). The
-comparator's error at the decision instant, in the direction of a wrong decision, is 4.5, 3.3 and 5.6 mV at tt,
-slow_cold and fast_hot (`prbs`, kick_decision_mv, same CI run). The model rows come from the `model` bench, which
+comparator's error at the decision instant, in the direction of a wrong decision, is 4.5, 3.5 and 4.7 mV at tt,
+slow_cold and fast_hot (`prbs`, kick_decision_mv, same run). The model rows come from the `model` bench, which
 fits the Verilog-A model to the drawn blocks at each corner and runs it against the `ac` deck on the extracted
 core. The sequencer rows come from the `seq` bench (the RTL in Icarus through d_cosim, around the Verilog-A front
 end and window models in ngspice, and a reset test of the RTL and of the routed netlist) and from the `flow`
@@ -160,9 +161,11 @@ Magic. The figures below come from that run.
 | sign-off row | mirror loop phase margin | RGC loop phase margin |
 | row at tt, slow_cold, fast_hot (deg) | 60.4, 59.9, 62.3 | 52.4, 56.5, 58.2 |
 
-The layout fault of mirror_stage (one finger of M9 wired as M8) is caught by its LVS. The circuit fault of the
-receiver's configuration (the drain shared by two M9 fingers wired to vdd, so that M9 is drawn at half the width
-of M8) is caught by the DC transimpedance row, which falls to 63.7 to 65.8 dBOhm in the same CI run.
+The layout fault of mirror_stage (one finger of M9 wired as M8) is caught by its LVS. The receiver's configuration
+plants three faults. The drain shared by two M9 fingers wired to vdd, so that M9 is drawn at half the width of M8,
+is caught by the DC transimpedance row (63.7 to 65.8 dBOhm). R1 drawn at a tenth of its length moves the model's
+g1 and a0 and is caught by the RGC loop's DC gain (-31.5 to -26.8 dB). A sequencer that expects (1, 0) at
+injector code 7 is caught by the sequencer bench (4 failures). The figures come from the run of the Results.
 
 `signoff/bioisolink.toml` simulates both blocks as extracted in every row, and the Results table gives the
 schematic figures of the core beside the extracted ones. The design notes show where the loop margin goes.
