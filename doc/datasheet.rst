@@ -30,22 +30,22 @@ sequencer, and runs only in self-test.
 Pins
 ----
 
-=====================  =========  ============================================================================
-Pin                    Type       Function
-=====================  =========  ============================================================================
-vdd, vss               supply     1.62 V to 1.98 V
-pd                     analog in  photodiode cathode (node ``in``), anode on vss
-iref                   analog in  10 uA reference current into the receiver
-vthm                   analog in  data threshold, 0.97 V at the trim supply
-vthh                   analog in  window threshold, 1.085 V at the trim supply
-clk                    in         100 MHz sampling clock
-trim0 to trim3         in         static dark-level trim code, trim0 the least significant bit
-st                     in         self-test start, active high, may change at any time
-rst_n                  in         asynchronous reset of the sequencer, active low
-data                   out        sliced data, valid after the rising clock edge
-st_done, st_pass       out        self-test finished, and its result
-out                    analog out transimpedance output, for observation and trim
-=====================  =========  ============================================================================
+=====================  ===========  ============================================================================
+Pin                    Type         Function
+=====================  ===========  ============================================================================
+vdd, vss               supply       1.62 V to 1.98 V
+pd                     analog in    photodiode cathode (node ``in``), anode on vss
+iref                   analog in    10 uA reference current into the receiver
+vthm                   analog in    data threshold, 0.97 V at the trim supply
+vthh                   analog in    window threshold, 1.085 V at the trim supply
+clk                    in           100 MHz sampling clock
+trim0 to trim3         in           static dark-level trim code, trim0 the least significant bit
+st                     in           self-test start, active high, may change at any time
+rst_n                  in           asynchronous reset of the sequencer, active low
+data                   out          sliced data, valid after the rising clock edge
+st_done, st_pass       out          self-test finished, and its result
+out                    analog out   transimpedance output, for observation and trim
+=====================  ===========  ============================================================================
 
 Operating conditions
 --------------------
