@@ -83,14 +83,15 @@ the netlists that Magic extracted.
 
 ![PRBS7 eye at tt](doc/plots/eye_tt.png)
 
-The eye above is from `make eye` (`signoff sim` of the `prbs` bench at tt with the extracted core). The
+The eye above is from `make plots` (the `prbs` bench at tt in the run of the Results, core extracted), and `make
+eye` draws the same from a `signoff sim` of that bench. The
 comparator's error at the decision instant, in the direction of a wrong decision, is 4.5, 3.5 and 4.7 mV at tt,
 slow_cold and fast_hot (`prbs`, kick_decision_mv, same run). The model rows come from the `model` bench, which
 fits the Verilog-A model to the drawn blocks at each corner and runs it against the `ac` deck on the extracted
 core. The sequencer rows come from the `seq` bench (the RTL in Icarus through d_cosim, around the Verilog-A front
 end and window models in ngspice, and a reset test of the RTL and of the routed netlist) and from the `flow`
 bench (the stock OpenROAD flow at 10 ns, timed at the kit's slow and fast corners). The whole of `.ci/run` took
-CI_SECONDS s on a clean clone on 8 cores.
+878 s on a clean clone on 8 cores, 652 s of it the receiver's rows, with the same figures as the release run.
 
 ## Pins
 
@@ -197,8 +198,8 @@ its final value and the sequencer in reset. The clock has ten rising edges befor
 `st` rises, and reset is released half a cycle after the sixth. The `startup` bench shows the way to that
 operating point: the supply ramps from 0 V in 1 us, the clock starts 20 cycles before the check at 4 us, and reset
 is released half a cycle after its sixth rising edge. It compares `out`, `nbias` and `pbias` with the operating point and checks that
-`data` stays low in the dark. In the CI run of the Results, with eight runs side by side, a `prbs` run took 4 to
-5 minutes, a `selftest` run 2.3 to 3.1 and a `startup` run 1.
+`data` stays low in the dark. In the CI run above, with eight runs side by side, a `prbs` run took 6.4 to 7.1 minutes, a `selftest` run 4.0 to
+4.7 and a `startup` run 1.6 to 1.7.
 
 | Folder | Contents |
 |---|---|
