@@ -15,7 +15,9 @@ import numpy as np
 from scipy.special import log_ndtr
 
 from bioisolink import model_bench
+from bioisolink.eye import EyeError, read_waves
 from bioisolink.model_bench import BenchError
+from bioisolink.prbs import lfsr
 
 PERIOD = 10e-9
 EDGE = 1e-9
@@ -33,14 +35,7 @@ FIXTURE = model_bench.ROOT / "benches" / "fixture_pins.inc"
 
 def prbs15(count=BITS, seed=0x7FFF):
     """Bits of x^15 + x^14 + 1 from a non-zero 15-bit seed."""
-    if not 0 < seed < 1 << 15:
-        raise ValueError(f"a PRBS15 seed is a non-zero 15-bit value, not {seed}")
-    state, bits = seed, []
-    for _ in range(count):
-        bit = ((state >> 14) ^ (state >> 13)) & 1
-        state = ((state << 1) | bit) & 0x7FFF
-        bits.append(bit)
-    return np.array(bits, dtype=int)
+    return np.array(lfsr(15, 14, seed, count), dtype=int)
 
 
 # noise
@@ -48,14 +43,14 @@ def prbs15(count=BITS, seed=0x7FFF):
 def read_density(path):
     """Frequency and input-referred noise density (A/sqrt(Hz)) from a wrdata file of inoise_spectrum."""
     try:
-        rows = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read the noise density {path}: {error}") from error
-    if rows.shape[0] < 2 or rows.shape[1] < 2:
+        columns = list(read_waves(path).values())
+    except EyeError as error:
+        raise BenchError(f"noise density: {error}") from error
+    if len(columns) < 2:
         raise BenchError(f"{path} holds no noise density")
-    frequency, density = rows[:, 0], rows[:, 1]
-    if np.any(np.diff(frequency) <= 0) or np.any(density <= 0) or not np.all(np.isfinite(density)):
-        raise BenchError(f"{path}: frequencies must rise and densities be positive")
+    frequency, density = columns[0], columns[1]
+    if np.any(density <= 0):
+        raise BenchError(f"{path}: densities must be positive")
     return frequency, density
 
 

@@ -43,14 +43,14 @@ class PlotError(Exception):
 
 
 def read_columns(path, count):
-    """The first `count` columns of a wrdata file with a header line, or of a file of one row."""
+    """The first `count` columns of a wrdata file with a header line and a rising first column."""
     try:
-        rows = numpy.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise PlotError(f"cannot read {path}: {error}") from error
-    if rows.shape[0] < 2 or rows.shape[1] < count:
-        raise PlotError(f"{path} holds fewer than two rows of {count} columns")
-    return [rows[:, index] for index in range(count)]
+        columns = list(eye.read_waves(path).values())
+    except eye.EyeError as error:
+        raise PlotError(str(error)) from error
+    if len(columns) < count:
+        raise PlotError(f"{path} holds fewer than {count} columns")
+    return columns[:count]
 
 
 def read_levels(path):

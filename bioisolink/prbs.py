@@ -16,16 +16,21 @@ START = 100e-9
 PHASE = 6.5e-9
 
 
-def prbs7(seed=SEED, count=LENGTH):
-    """Bits of x^7 + x^6 + 1 from a non-zero 7-bit seed."""
-    if not 0 < seed < 128:
-        raise ValueError(f"a PRBS7 seed is a non-zero 7-bit value, not {seed}")
+def lfsr(order, tap, seed, count):
+    """Bits of x^order + x^tap + 1 from a non-zero seed of `order` bits."""
+    if not 0 < seed < 1 << order:
+        raise ValueError(f"a PRBS{order} seed is a non-zero {order}-bit value, not {seed}")
     state, bits = seed, []
     for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
+        bit = ((state >> (order - 1)) ^ (state >> (tap - 1))) & 1
+        state = ((state << 1) | bit) & ((1 << order) - 1)
         bits.append(bit)
     return bits
+
+
+def prbs7(seed=SEED, count=LENGTH):
+    """Bits of x^7 + x^6 + 1 from a non-zero 7-bit seed."""
+    return lfsr(7, 6, seed, count)
 
 
 def pattern(seed=SEED):
