@@ -483,7 +483,9 @@ block deck declares its scalars before the first analysis and writes each sweep'
 deck gave 289.3 MHz where the ``ac`` bench gives 285.8 MHz when it ran without sign-off's start-up file
 (``ngbehavior=hsa``). Run as a command bench it inherits that file through ``SPICE_USERINIT_DIR``, and the two
 agree. A current ``pwl`` source can't read its points from a file in ngspice 45, so the long record feeds its
-photocurrent through an XSPICE ``filesource``.
+photocurrent through an XSPICE ``filesource``. For the datasheet's trim curve the ``dac`` bench first wrote its
+levels with ``wrdata`` of the composed vector, which gave one point only, because ``wrdata`` takes the scale of the
+operating-point plot. The bench now writes the list of levels with ``echo``.
 
 Long PRBS on the model
 ~~~~~~~~~~~~~~~~~~~~~~
