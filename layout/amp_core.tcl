@@ -10,8 +10,8 @@ set mirror_m10 {w 4 l 1 nf 8}
 set mirror_sink_row {vss g vss g vss g vss out vss out vss}
 set mirror_m11 {w 4 l 1}
 set mirror_cc  {w 12 l 2 nf 1}
-set mirror_ra  30.06
-set mirror_rb  36.93
+set mirror_ra  25.15
+set mirror_rb  60.32
 set res_w      1.41
 
 # rgc_input sizes (um)

@@ -20,8 +20,9 @@ XCC vss n1 vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=1 AD=3.48 AS=3.48 PD=24.5
 XM12 out nbias vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 AD=2.32 AS=3.48 PD=17.16 PS=25.74
 
 * load
-* RA || RB is about 3.87 kOhm at tt, and the divider puts 0.451 of the supply on out
-XRA out vss vss sky130_fd_pr__res_high_po W=1.41 L=30.06
-XRB vdd out vss sky130_fd_pr__res_high_po W=1.41 L=36.93
+* RA || RB is about 4.25 kOhm at tt, and the divider puts 0.30 of the supply on out. The rest of the
+* dark level comes from the trim DAC, whose currents follow vref and not the supply.
+XRA out vss vss sky130_fd_pr__res_high_po W=1.41 L=25.15
+XRB vdd out vss sky130_fd_pr__res_high_po W=1.41 L=60.32
 
 .ends
