@@ -1,8 +1,6 @@
-transimpedance, bandwidth and peaking of the front end
+transimpedance, bandwidth and peaking of the front end at the trimmed level
 .include ../spice/afe.spice
 .include ../spice/window_comparator.spice
-
-.param code=6
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -13,10 +11,10 @@ ipd in 0 dc 0 ac 1
 cpd in 0 1p
 
 * static pins through their drivers
-vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+et0 t0 0 vdd 0 0
+et1 t1 0 vdd 0 0
+et2 t2 0 vdd 0 0
+et3 t3 0 vdd 0 0
 rt0 t0 trim0 1k
 rt1 t1 trim1 1k
 rt2 t2 trim2 1k
@@ -27,6 +25,10 @@ vj2 j2 0 0
 rj0 j0 inj0 1k
 rj1 j1 inj1 1k
 rj2 j2 inj2 1k
+emon men 0 vdd 0 0
+rmon men mon_en 1k
+cpad mon 0 2p
+rmeter mon 0 10meg
 vthm vm 0 0.97
 vthh vh 0 1.085
 rthm vm vthm 1k
@@ -36,7 +38,7 @@ rclk ck clk 50
 ven en 0 0
 ren en en_hi 1k
 
-xafe in out iref inj0 inj1 inj2 trim0 trim1 trim2 trim3 vdd 0 afe
+xafe in out mon mon_en iref inj0 inj1 inj2 trim0 trim1 trim2 trim3 vdd 0 afe
 xwc out vthm vthh clk en_hi data above vdd 0 window_comparator
 cout out 0 30f
 
@@ -66,7 +68,11 @@ xrep9 out xafe.xmirror.g vdd vdd pfet_replica w=16 l=0.5 nf=4
 xrep10 vdd xafe.n1 xafe.xmirror.g xafe.xmirror.g nfet_replica w=32 l=1 nf=8
 xrep11 xafe.xmirror.g xafe.nbias 0 0 nfet_replica w=24 l=1 nf=6
 
+.include trim_search.inc
+
 .control
+* accumulators in the constants plot, which outlasts the analyses
+setplot const
 set wr_singlescale
 set wr_vecnames
 let zt_worst = 1e3

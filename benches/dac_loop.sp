@@ -13,7 +13,9 @@ cpd in 0 1p
 xbias iref nbias pbias vdd 0 bias_dist
 xrgc in in n1 nbias pbias vdd 0 rgc_input
 xmirror n1 n1 out nbias vdd 0 mirror_stage
-xdac t0 t0 t0 t0 out rset sense pbias vdd 0 trim_dac
+xref vref pg pg nbias vdd 0 reference
+xdac t0 t0 t0 t0 out rset sense vref pbias vdd 0 trim_dac
+xmon out mon 0 vdd 0 monitor
 xinj 0 0 0 in nbias vdd 0 injector
 vi sense rset dc 0 ac 0
 ii 0 rset dc 0 ac 0
@@ -28,6 +30,8 @@ rclk 0 clk 50
 ren 0 en_hi 1k
 xwc out vthm vthh clk en_hi data above vdd 0 window_comparator
 cout out 0 30f
+cpad mon 0 2p
+rmeter mon 0 10meg
 
 .control
 let pm_worst = 180

@@ -15,7 +15,9 @@ ej0 j0 0 vdd 0 0
 rj0 j0 inj 1k
 ipd in 0 dc 0
 cpd in 0 1p
-xafe in out iref inj inj inj trim trim trim trim vdd 0 afe
+xafe in out mon 0 iref inj inj inj trim trim trim trim vdd 0 afe
+cpad mon 0 2p
+rmeter mon 0 10meg
 
 * idle comparator load
 vthm vm 0 0.97
@@ -33,15 +35,15 @@ rtcheck tcheck 0 1meg
 .control
 op
 let settled = v(out)
-let tap_settled = v(xafe.xdac.tap)
+let vref_settled = v(xafe.vref)
 set settled = $&settled
-set tap_settled = $&tap_settled
+set vref_settled = $&vref_settled
 let check = v(tcheck)
 set check = $&check
 tran 10n $check 0 10n
 meas tran out_check find v(out) at=$check
 meas tran rset_check find v(xafe.rset) at=$check
 let start_error_mv = 1e3*(out_check - $settled)
-let rset_error_mv = 1e3*(rset_check - $tap_settled)
+let rset_error_mv = 1e3*(rset_check - $vref_settled)
 print start_error_mv rset_error_mv
 .endc

@@ -1,9 +1,11 @@
-dc transimpedance through the injector at code 4 against 40 uA of photocurrent
+dc transimpedance through the injector at code 4 against 40 uA of photocurrent, at the trimmed level
 .include ../spice/afe.spice
 .include ../spice/window_comparator.spice
 .include fixture_pins.inc
 
 ipd in 0 dc 0
+
+.include trim_search.inc
 
 .control
 op

@@ -1,4 +1,4 @@
-regulated-cascode loop margin, tian probe between sense and in
+regulated-cascode loop margin at the trimmed level, tian probe between sense and in
 .include ../spice/window_comparator.spice
 
 * supply and reference
@@ -13,14 +13,26 @@ cpd in 0 1p
 xbias iref nbias pbias vdd 0 bias_dist
 xrgc in sense n1 nbias pbias vdd 0 rgc_input
 xmirror n1 n1 out nbias vdd 0 mirror_stage
-xdac t0 t1 t1 t0 out rset rset pbias vdd 0 trim_dac
+xref vref pg pg nbias vdd 0 reference
+xdac trim0 trim1 trim2 trim3 out rset rset vref pbias vdd 0 trim_dac
+xmon out mon mon_en vdd 0 monitor
 xinj 0 0 0 in nbias vdd 0 injector
 vi sense in dc 0 ac 0
 ii 0 in dc 0 ac 0
 
-* trim code 6 and idle comparator load
-vt0 t0 0 0
-vt1 t1 0 {vdd}
+* trim pins, monitor pin and idle comparator load
+et0 t0 0 vdd 0 0
+et1 t1 0 vdd 0 0
+et2 t2 0 vdd 0 0
+et3 t3 0 vdd 0 0
+rt0 t0 trim0 1k
+rt1 t1 trim1 1k
+rt2 t2 trim2 1k
+rt3 t3 trim3 1k
+emon men 0 vdd 0 0
+rmon men mon_en 1k
+cpad mon 0 2p
+rmeter mon 0 10meg
 vthm vm 0 0.97
 vthh vh 0 1.085
 rthm vm vthm 1k
@@ -30,17 +42,22 @@ ren 0 en_hi 1k
 xwc out vthm vthh clk en_hi data above vdd 0 window_comparator
 cout out 0 30f
 
+.include trim_search.inc
+
 .control
+* accumulators in the constants plot, which outlasts the analyses
+setplot const
 let pm_worst = 180
 let gain_worst = 1e3
 alter ipd dc=0
 alter vi acmag=1
 ac dec 40 1e5 20e9
+set voltage_plot = $curplot
 alter vi acmag=0
 alter ii acmag=1
 ac dec 40 1e5 20e9
 alter ii acmag=0
-let tv = -ac1.v(in)/ac1.v(sense)
+let tv = -{$voltage_plot}.v(in)/{$voltage_plot}.v(sense)
 let iw = -i(vi)
 let ti = (1-iw)/iw
 let loop_gain = (tv*ti-1)/(tv+ti+2)
@@ -60,11 +77,12 @@ let pm_worst = min(pm_worst, margin_rgc0)
 alter ipd dc=40u
 alter vi acmag=1
 ac dec 40 1e5 20e9
+set voltage_plot = $curplot
 alter vi acmag=0
 alter ii acmag=1
 ac dec 40 1e5 20e9
 alter ii acmag=0
-let tv = -ac3.v(in)/ac3.v(sense)
+let tv = -{$voltage_plot}.v(in)/{$voltage_plot}.v(sense)
 let iw = -i(vi)
 let ti = (1-iw)/iw
 let loop_gain = (tv*ti-1)/(tv+ti+2)

@@ -1,6 +1,6 @@
 * block runs for the front-end model
 
-.param code=6 ipd_dc=0 ibias_guess=40u
+.param ipd_dc=0 ibias_guess=40u
 
 * supply and references
 vdd vdd 0 {vdd}
@@ -34,7 +34,10 @@ rt0 t0 trim0 1k
 rt1 t1 trim1 1k
 rt2 t2 trim2 1k
 rt3 t3 trim3 1k
-xdac trim0 trim1 trim2 trim3 out rset rset pbiasm vdd 0 trim_dac
+xrefm vrefm pgm pgm nbiasm vdd 0 reference
+xdac trim0 trim1 trim2 trim3 out rset rset vrefm pbiasm vdd 0 trim_dac
+xmon out mon 0 vdd 0 monitor
+rmeter mon 0 10meg
 iout 0 out dc 0 ac 0
 vthm vm 0 0.97
 vthh vh 0 1.085
@@ -66,8 +69,11 @@ let i3_code4 = 0
 let level_code0 = 0
 let level_code15 = 0
 let level_code0_high = 0
-let level_code6 = 0
 let c_n1 = 0
+let bit0 = 0
+let bit1 = 0
+let bit2 = 0
+let bit3 = 0
 let b_n1_at = 0
 op
 let vsup = v(vdd)
@@ -104,8 +110,14 @@ foreach current 0 40u
     op
     let i3_code4 = -i(vn1)
     alter vj2 dc=0
+    let bit0 = v(t0)
+    let bit1 = v(t1)
+    let bit2 = v(t2)
+    let bit3 = v(t3)
+    alter vt0 dc=0
     alter vt1 dc=0
     alter vt2 dc=0
+    alter vt3 dc=0
     op
     let level_code0 = v(out)
     alter vt0 dc=vsup
@@ -122,11 +134,11 @@ foreach current 0 40u
     op
     let level_code0_high = v(out)
     alter vdd dc=vsup
-    alter vt1 dc=vsup
-    alter vt2 dc=vsup
-    op
-    let level_code6 = v(out)
-    wrdata levels.txt vsup vhigh v_in i_bias i3_code4 level_code0 level_code15 level_code0_high level_code6
+    alter vt0 dc=bit0
+    alter vt1 dc=bit1
+    alter vt2 dc=bit2
+    alter vt3 dc=bit3
+    wrdata levels.txt vsup vhigh v_in i_bias i3_code4 level_code0 level_code15 level_code0_high
   end
 
   * output admittance of the input stage, load of the comparator, output impedance of the mirror stage
@@ -157,6 +169,7 @@ foreach current 0 40u
   let z_in = v(in)
   let h_in = -i(vn1)
   let z_m = v(out)
-  wrdata $gain z_in h_in z_m
+  let z_n1 = v(n1m)
+  wrdata $gain z_in h_in z_m z_n1
 end
 .endc

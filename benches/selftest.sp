@@ -21,9 +21,9 @@ cpd pd 0 1p
 vclk ck 0 dc 0 pulse(0 {vdd} {t_clock} 100p 100p {t_period/2 - 100p} {t_period})
 rclk ck clk 50
 
-* thresholds follow 0.53 of any supply change after trim
-vthm vm 0 {0.97 + 0.53*(vdd - vtrim)}
-vthh vh 0 {1.085 + 0.53*(vdd - vtrim)}
+* thresholds follow 0.30 of any supply change after trim
+vthm vm 0 {0.97 + 0.30*(vdd - vtrim)}
+vthh vh 0 {1.085 + 0.30*(vdd - vtrim)}
 rthm vm vthm 1k
 rthh vh vthh 1k
 
@@ -34,6 +34,10 @@ vrst rstp 0 dc 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd})
 rrst rstp rst_n 1k
 vst stp 0 dc 0 pwl(0 0 {t_start} 0 {t_start + 100p} {vdd})
 rst stp st 1k
+emon men 0 vdd 0 0
+rmon men mon_en 1k
+cpad mon 0 2p
+rmeter mon 0 10meg
 et0 t0 0 vdd 0 0
 et1 t1 0 vdd 0 0
 et2 t2 0 vdd 0 0
@@ -53,29 +57,12 @@ rsup sup 0 1meg
 * them at a midpoint. The guess puts them where the dark receiver leaves them.
 .nodeset v(data)=0 v(xdut.above)=0
 
-xdut pd out iref vthm vthh clk trim0 trim1 trim2 trim3 st rst_n data st_done st_pass vdd 0 receiver
+xdut pd out mon mon_en iref vthm vthh clk trim0 trim1 trim2 trim3 st rst_n data st_done st_pass vdd 0 receiver
 cout out 0 30f
 
+.include trim_search.inc
+
 .control
-* trim search at the trim supply, dark and in reset
-let best = 0
-let best_error = 1e3
-let code = 0
-while code < 16
-  alter et0 gain=code - 2*floor(code/2)
-  alter et1 gain=floor(code/2) - 2*floor(code/4)
-  alter et2 gain=floor(code/4) - 2*floor(code/8)
-  alter et3 gain=floor(code/8)
-  op
-  let level_error = abs(v(out) - 0.9)
-  if level_error < best_error
-    let best_error = level_error
-    let best = code
-  end
-  let code = code + 1
-end
-let trim_residual_mv = 1e3*best_error
-print trim_residual_mv
 let vcorner = v(sup)
 let half = v(sup)/2
 let t_last = v(tstop)
@@ -83,12 +70,6 @@ let t_end = t_last - 1n
 set half = $&half
 set t_last = $&t_last
 set t_end = $&t_end
-let trim_code = best
-print trim_code
-alter et0 gain=best - 2*floor(best/2)
-alter et1 gain=floor(best/2) - 2*floor(best/4)
-alter et2 gain=floor(best/4) - 2*floor(best/8)
-alter et3 gain=floor(best/8)
 alter vdd dc=vcorner
 
 * the run, from the operating point at {vdd}

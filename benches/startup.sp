@@ -31,6 +31,10 @@ vrst rstp 0 dc 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd})
 rrst rstp rst_n 1k
 vst stp 0 0
 rst stp st 1k
+emon men 0 vdd 0 0
+rmon men mon_en 1k
+cpad mon 0 2p
+rmeter mon 0 10meg
 et0 t0 0 vdd 0 0
 et1 t1 0 vdd 0 0
 et2 t2 0 vdd 0 0
@@ -47,34 +51,12 @@ vtcheck tcheck 0 {t_check}
 vtstop tstop 0 {t_stop}
 rsup sup 0 1meg
 
-xdut pd out iref vthm vthh clk trim0 trim1 trim2 trim3 st rst_n data st_done st_pass vdd 0 receiver
+xdut pd out mon mon_en iref vthm vthh clk trim0 trim1 trim2 trim3 st rst_n data st_done st_pass vdd 0 receiver
 cout out 0 30f
 
-.control
-* trim search, dark and in reset
-let best = 0
-let best_error = 1e3
-let code = 0
-while code < 16
-  alter et0 gain=code - 2*floor(code/2)
-  alter et1 gain=floor(code/2) - 2*floor(code/4)
-  alter et2 gain=floor(code/4) - 2*floor(code/8)
-  alter et3 gain=floor(code/8)
-  op
-  let level_error = abs(v(out) - 0.9)
-  if level_error < best_error
-    let best_error = level_error
-    let best = code
-  end
-  let code = code + 1
-end
-let trim_code = best
-print trim_code
-alter et0 gain=best - 2*floor(best/2)
-alter et1 gain=floor(best/2) - 2*floor(best/4)
-alter et2 gain=floor(best/4) - 2*floor(best/8)
-alter et3 gain=floor(best/8)
+.include trim_search.inc
 
+.control
 * operating point at the trim code
 op
 let out_op = v(out)

@@ -14,7 +14,8 @@ vt1 trim1 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
 vt2 trim2 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
 vt3 trim3 0 {vdd*floor(trim_code/8)}
 
-n1 in out iref inj0 inj1 inj2 trim0 trim1 trim2 trim3 vdd 0 afe
+n1 in out mon 0 iref inj0 inj1 inj2 trim0 trim1 trim2 trim3 vdd 0 afe
+rmeter mon 0 10meg
 n2 out vthm vthh en_hi data above vdd 0 window
 
 * clock and tester pins

@@ -1,4 +1,4 @@
-Dark level of the front-end model at every trim code
+Dark level of the front-end model at every trim code, read at the monitor pin
 .include part.inc
 
 vdd vdd 0 {vdd}
@@ -12,7 +12,11 @@ et1 trim1 0 vdd 0 0
 et2 trim2 0 vdd 0 0
 et3 trim3 0 vdd 0 0
 
-n1 in out iref inj inj inj trim0 trim1 trim2 trim3 vdd 0 afe
+* monitor switch closed, dc meter on mon
+emon mon_en 0 vdd 0 1
+rmeter mon 0 10meg
+
+n1 in out mon mon_en iref inj inj inj trim0 trim1 trim2 trim3 vdd 0 afe
 
 .control
 set num_threads=1
@@ -24,7 +28,7 @@ while code < 16
   alter et2 gain=floor(code/4) - 2*floor(code/8)
   alter et3 gain=floor(code/8)
   op
-  let level = v(out)
+  let level = v(mon)
   echo trim_level $&code $&level
   let code = code + 1
 end

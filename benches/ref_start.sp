@@ -1,0 +1,50 @@
+reference and trim dac from a slow supply ramp, against the operating point
+.include ../spice/afe.spice
+.include ../spice/window_comparator.spice
+
+.param t_ramp=100u t_check={t_ramp + 20u}
+
+* supply ramp, a hundred times slower than that of the startup bench
+vdd vdd 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
+iref vdd iref 10u
+
+* trim code 15, injector off, dark photodiode
+et0 t0 0 vdd 0 1
+rt0 t0 trim 1k
+ej0 j0 0 vdd 0 0
+rj0 j0 inj 1k
+ipd in 0 dc 0
+cpd in 0 1p
+xafe in out mon 0 iref inj inj inj trim trim trim trim vdd 0 afe
+cpad mon 0 2p
+rmeter mon 0 10meg
+
+* idle comparator load
+vthm vm 0 0.97
+vthh vh 0 1.085
+rthm vm vthm 1k
+rthh vh vthh 1k
+rclk 0 clk 50
+ren 0 en_hi 1k
+xwc out vthm vthh clk en_hi data above vdd 0 window_comparator
+cout out 0 30f
+
+vtcheck tcheck 0 {t_check}
+rtcheck tcheck 0 1meg
+
+.control
+op
+let vref_settled = v(xafe.vref)
+let out_settled = v(out)
+set vref_settled = $&vref_settled
+set out_settled = $&out_settled
+let check = v(tcheck)
+set check = $&check
+save v(xafe.vref) v(out)
+tran 100n $check 0 100n
+meas tran vref_check find v(xafe.vref) at=$check
+meas tran out_check find v(out) at=$check
+let vref_error_mv = 1e3*(vref_check - $vref_settled)
+let level_error_mv = 1e3*(out_check - $out_settled)
+print vref_error_mv level_error_mv
+.endc
