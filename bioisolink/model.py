@@ -44,7 +44,7 @@ class MirrorStage:
 class Level:
     k_div: float
     i_off: float
-    g_unit: float
+    i_unit: float
 
 
 def laplace(frequency):
@@ -99,12 +99,24 @@ def mirror_transimpedance(frequency, mirror, c_load=0.0):
     return mirror.beta * mirror_response(frequency, mirror) * output_impedance(frequency, mirror, c_load)
 
 
+def loaded_transimpedance(frequency, z_m, z_n1, y_n1, c_n1):
+    """Mirror transimpedance with the whole output admittance of the input stage on n1.
+
+    The mirror block runs from a current drawn out of n1 with only c_n1 there, and z_n1 is v(n1) for that
+    current. y_n1 is the admittance that the input stage shows at n1. The rest of it, y_n1 - s c_n1, takes
+    its share of the drawn current, as it does in the core.
+    """
+    rest = np.asarray(y_n1) - laplace(frequency) * c_n1
+    return np.asarray(z_m) / (1 - rest * np.asarray(z_n1))
+
+
 def transimpedance(frequency, stage, mirror, c_load, c_pd=C_PHOTODIODE):
     return input_current_gain(frequency, stage, c_pd) * mirror_transimpedance(frequency, mirror, c_load)
 
 
 def dark_level(level, r_eq, supply, code):
-    return level.k_div * supply + r_eq * (level.i_off + code * level.g_unit * supply)
+    """Supply share of the divider, and the offset and unit currents of the DAC, which are absolute."""
+    return level.k_div * supply + r_eq * (level.i_off + code * level.i_unit)
 
 
 # figures
@@ -225,11 +237,10 @@ def fit_level(supply, supply_high, code_low, level_low, level_high, code_top, le
     """
     if supply_high == supply or code_top == code_low:
         raise ModelError("the levels need two supplies and two codes")
-    g_unit = (level_top - level_low) / (r_eq * (code_top - code_low) * supply)
-    slope = (level_high - level_low) / (supply_high - supply)
-    k_div = slope - r_eq * code_low * g_unit
-    i_off = (level_low - k_div * supply) / r_eq - code_low * g_unit * supply
-    return Level(k_div=k_div, i_off=i_off, g_unit=g_unit)
+    i_unit = (level_top - level_low) / (r_eq * (code_top - code_low))
+    k_div = (level_high - level_low) / (supply_high - supply)
+    i_off = (level_low - k_div * supply) / r_eq - code_low * i_unit
+    return Level(k_div=k_div, i_off=i_off, i_unit=i_unit)
 
 
 def _rms(residual):

@@ -109,7 +109,10 @@ def fit_blocks(folder):
                                                           CAPACITANCE_AT)
         # the photocurrent is drawn out of in, so v(in) is minus the input impedance
         stage, input_rms = model.fit_input_stage(frequency, -gain["z_in"], gain["h_in"])
-        mirror, mirror_rms = model.fit_mirror_stage(frequency, output["z_out"], gain["z_m"], c_load)
+        # the block deck put the capacitance of y_n1 at CAPACITANCE_AT on n1, and the rest is added here
+        c_n1 = model.capacitance_at(admittance["frequency"], admittance["y_n1"], CAPACITANCE_AT)
+        z_m = model.loaded_transimpedance(frequency, gain["z_m"], gain["z_n1"], admittance["y_n1"], c_n1)
+        mirror, mirror_rms = model.fit_mirror_stage(frequency, output["z_out"], z_m, c_load)
         fits[light] = {"input": stage, "mirror": mirror, "c_load": c_load,
                        "input_rms": input_rms, "mirror_rms": mirror_rms}
 
@@ -136,8 +139,8 @@ def model_card(name, fit, level, pins):
 
 # decks
 
-def model_deck(osdi, cards):
-    """Model in the ac bench's fixture: 1 pF photodiode, code 6, comparator and 30 fF on out."""
+def model_deck(osdi, cards, code):
+    """Model in the ac bench's fixture: 1 pF photodiode, the core's trim code, comparator and 30 fF on out."""
     lines = ["vdd vdd 0 {vdd}",
              "vthm vm 0 0.97",
              "vthh vh 0 1.085",
@@ -145,16 +148,16 @@ def model_deck(osdi, cards):
              "rthh vh vthh 1k",
              "rclk 0 clk 50",
              "ren 0 en_hi 1k",
-             "vtrim high 0 {vdd}",
-             "rt1 high trim1 1k",
-             "rt2 high trim2 1k"]
+             "vtrim high 0 {vdd}"]
+    lines += [f"rt{bit} {'high' if code >> bit & 1 else '0'} trim{bit} 1k" for bit in range(4)]
     lines.append(cards)
     for light, current in (("dark", 0), ("light", 40e-6)):
         lines += [f"* {light}",
                   f"iref{light} vdd iref{light} 10u",
                   f"ipd{light} in{light} 0 dc {current:g} ac 1",
                   f"cpd{light} in{light} 0 1p",
-                  f"nfe{light} in{light} out{light} iref{light} 0 0 0 0 trim1 trim2 0 vdd 0 afe_{light}",
+                  f"nfe{light} in{light} out{light} mon{light} 0 iref{light} 0 0 0 trim0 trim1 trim2 trim3 vdd 0 afe_{light}",
+                  f"rmon{light} mon{light} 0 10meg",
                   f"xwc{light} out{light} vthm vthh clk en_hi data{light} above{light} vdd 0 window_comparator",
                   f"cout{light} out{light} 0 30f"]
     lines += [".control",
@@ -170,6 +173,13 @@ def model_deck(osdi, cards):
               "print zt_dbohm bw_mhz",
               ".endc"]
     return "\n".join(lines) + "\n"
+
+
+def trim_code(value):
+    """The trim code that a deck printed, which must be a whole number from 0 to 15."""
+    if not math.isfinite(value) or value != int(value) or not 0 <= value <= 15:
+        raise BenchError(f"trim code {value:g} is not a code from 0 to 15")
+    return int(value)
 
 
 def compare(model_values, core_values):
@@ -189,16 +199,18 @@ def run(folder, header, netlist):
     osdi = compile_model(folder)
     comparator = [ROOT / "spice" / "window_comparator.spice"]
 
-    blocks = folder / "blocks.sp"
-    blocks.write_text(preamble("front-end block runs for the model", header, netlist, comparator)
-                      + deck_body(BLOCK_DECK))
-    run_ngspice(blocks, folder)
-    fits, level, pins = fit_blocks(folder)
-
+    # the core runs first, so that the blocks and the model take the code of its trim search
     core = folder / "core.sp"
     core.write_text(preamble("extracted core, transimpedance and bandwidth", header, netlist)
                     + deck_body(CORE_DECK))
-    core_values = read_printed(run_ngspice(core, folder), ["zt_dbohm", "bw_mhz"])
+    core_values = read_printed(run_ngspice(core, folder), ["zt_dbohm", "bw_mhz", "trim_code"])
+    code = trim_code(core_values["trim_code"])
+
+    blocks = folder / "blocks.sp"
+    blocks.write_text(preamble("front-end block runs for the model", header, netlist, comparator)
+                      + f".param code={code}\n" + deck_body(BLOCK_DECK))
+    run_ngspice(blocks, folder)
+    fits, level, pins = fit_blocks(folder)
 
     cards = ""
     parameters = {}
@@ -207,7 +219,7 @@ def run(folder, header, netlist):
         cards += card
     deck = folder / "model.sp"
     deck.write_text(preamble("front-end model, dark and at 40 uA", header, netlist, comparator)
-                    + model_deck(osdi, cards))
+                    + model_deck(osdi, cards, code))
     model_values = read_printed(run_ngspice(deck, folder), ["zt_dbohm", "bw_mhz"])
     # the comparator and the 30 fF that the ac bench puts on out
     parameters["c_load"] = fits["dark"]["c_load"]

@@ -14,7 +14,7 @@ import sys
 import numpy as np
 from scipy.special import log_ndtr
 
-from bioisolink import model_bench
+from bioisolink import model, model_bench
 from bioisolink.eye import EyeError, read_waves
 from bioisolink.model_bench import BenchError
 from bioisolink.prbs import lfsr
@@ -31,6 +31,7 @@ VTHM = 0.97
 LEVEL_TARGET = 0.9
 NOISE_BAND = (1e3, 60e6)
 FIXTURE = model_bench.ROOT / "benches" / "fixture_pins.inc"
+TRIM_SEARCH = model_bench.ROOT / "benches" / "trim_search.inc"
 
 
 def prbs15(count=BITS, seed=0x7FFF):
@@ -164,24 +165,24 @@ def noise_deck(header, netlist):
         f".include {FIXTURE}",
         ".options sparse",
         "ipd in 0 dc 0 ac 1",
+        f".include {TRIM_SEARCH}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "noise v(out) ipd dec 20 1k 1g",
-        "setplot noise1",
+        "setplot previous",
         "wrdata density_dark.txt inoise_spectrum",
         "alter ipd dc=40u",
         "noise v(out) ipd dec 20 1k 1g",
-        "setplot noise3",
+        "setplot previous",
         "wrdata density_light.txt inoise_spectrum",
         ".endc", ""])
 
 
 def trim_code(parameters, supply):
     """Trim code whose dark level lies nearest 0.9 V, by the model's level equation."""
-    levels = [parameters["k_div"] * supply
-              + parameters["r_eq"] * (parameters["i_off"] + code * parameters["g_unit"] * supply)
-              for code in range(16)]
+    level = model.Level(k_div=parameters["k_div"], i_off=parameters["i_off"], i_unit=parameters["i_unit"])
+    levels = [model.dark_level(level, parameters["r_eq"], supply, code) for code in range(16)]
     return int(np.argmin(np.abs(np.array(levels) - LEVEL_TARGET))), levels
 
 
@@ -201,7 +202,8 @@ def transient_deck(osdi, card, code, stimulus, c_load, stop, supply):
         "apd [%id(in 0)] photodiode",
         f".model photodiode filesource (file=\"{stimulus}\" amploffset=[0] amplscale=[1] timeoffset=0"
         " timescale=1 timerelative=false amplstep=false)",
-        "nfe in out iref 0 0 0 trim0 trim1 trim2 trim3 vdd 0 afe_dark",
+        "nfe in out mon 0 iref 0 0 0 trim0 trim1 trim2 trim3 vdd 0 afe_dark",
+        "rmon mon 0 10meg",
         f"cload out 0 {c_load:.4g}",
         ".options interp",
         ".control",

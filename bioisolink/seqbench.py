@@ -95,7 +95,8 @@ class Check:
 
 
 # The window passes 2.64 to 4.6 kOhm. The outer parts miss it by a fifth or more, and get their transimpedance by
-# scaling r_eq of the model's typical fit, so the trim search must follow the part.
+# scaling the mirror gain beta of the model's typical fit, as a mirror drawn at the wrong width would, so that
+# the dark level and its trim stay those of a good part.
 CASES = (
     Case("good"),
     Case("zt_low", zt=2.1e3),
@@ -379,9 +380,9 @@ def build_models(folder):
     run_tool(["vvp", "-n", "seq_cosim.vvp"], folder, "vvp_cosim.log")
 
 
-def part_card(case, r_eq):
+def part_card(case, beta):
     return (f".param vdd={VDD}\n"
-            f".model afe afe_model r_eq={r_eq * case.zt / NOMINAL_ZT:.6g}\n")
+            f".model afe afe_model beta={beta * case.zt / NOMINAL_ZT:.6g}\n")
 
 
 def case_card(case, trim_code):
@@ -399,9 +400,9 @@ def case_card(case, trim_code):
     return "".join(lines)
 
 
-def trim(folder, case, r_eq):
+def trim(folder, case, beta):
     folder = fresh_folder(folder)
-    (folder / "part.inc").write_text(part_card(case, r_eq))
+    (folder / "part.inc").write_text(part_card(case, beta))
     deck = folder / "seq_trim.sp"
     shutil.copy(BENCH / "seq_trim.sp", deck)
     levels = parse_trim(run_ngspice(deck, folder))
@@ -409,9 +410,9 @@ def trim(folder, case, r_eq):
     return code, levels[code]
 
 
-def simulate(folder, case, r_eq, trim_code):
+def simulate(folder, case, beta, trim_code):
     folder = fresh_folder(folder)
-    (folder / "part.inc").write_text(part_card(case, r_eq))
+    (folder / "part.inc").write_text(part_card(case, beta))
     (folder / "case.inc").write_text(case_card(case, trim_code))
     deck = folder / "seq_case.sp"
     shutil.copy(BENCH / "seq_case.sp", deck)
@@ -444,7 +445,7 @@ def run_cases(folder, report):
     broken = False
     try:
         build_models(folder)
-        r_eq = model_default(FRONT_END_MODEL.read_text(), "r_eq")
+        beta = model_default(FRONT_END_MODEL.read_text(), "beta")
     except (SeqBenchError, OSError) as error:
         report(f"models: error: {error}")
         return len(CASES), len(CASES), True
@@ -453,7 +454,7 @@ def run_cases(folder, report):
     for case in CASES:
         if case.part not in trims:
             try:
-                trims[case.part] = trim(folder / f"trim_{case.part}", case, r_eq)
+                trims[case.part] = trim(folder / f"trim_{case.part}", case, beta)
                 code, level = trims[case.part]
                 report(f"part {case.part}: trim code {code}, dark level {level:.4f} V")
             except SeqBenchError as error:
@@ -469,7 +470,7 @@ def run_cases(folder, report):
             error_mv = 1e3 * (level - DARK_LEVEL)
             results = [Check("trim_level_mv", f"within {1e3 * TRIM_TOLERANCE:g}", round(error_mv, 2),
                              abs(error_mv) <= 1e3 * TRIM_TOLERANCE)]
-            results += check_case(case, simulate(folder / case.name, case, r_eq, code))
+            results += check_case(case, simulate(folder / case.name, case, beta, code))
         except SeqBenchError as error:
             report(f"case {case.name}: can't run: {error}")
             checks += 1

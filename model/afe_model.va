@@ -1,40 +1,41 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module afe_model(in, out, iref, inj0, inj1, inj2, trim0, trim1, trim2, trim3, vdd, vss);
-  inout in, out, iref, inj0, inj1, inj2, trim0, trim1, trim2, trim3, vdd, vss;
-  electrical in, out, iref, inj0, inj1, inj2, trim0, trim1, trim2, trim3, vdd, vss;
+module afe_model(in, out, mon, mon_en, iref, inj0, inj1, inj2, trim0, trim1, trim2, trim3, vdd, vss);
+  inout in, out, mon, mon_en, iref, inj0, inj1, inj2, trim0, trim1, trim2, trim3, vdd, vss;
+  electrical in, out, mon, mon_en, iref, inj0, inj1, inj2, trim0, trim1, trim2, trim3, vdd, vss;
   electrical b, y, z, w;
 
   // defaults are the dark fit at tt
 
   // input stage
-  parameter real gm3 = 0.356e-3 from (0:inf);
-  parameter real g1 = 55.7e-6 from [0:inf);
+  parameter real gm3 = 0.000356 from (0:inf);
+  parameter real g1 = 5.57e-5 from [0:inf);
   parameter real a0 = 17.7 from [0:inf);
-  parameter real f_b = 120e6 from (0:inf);
-  parameter real c_in = 118e-15 from [0:inf);
-  parameter real c_gs = 41.9e-15 from [0:inf);
+  parameter real f_b = 1.2e8 from (0:inf);
+  parameter real c_in = 1.18e-13 from [0:inf);
+  parameter real c_gs = 4.19e-14 from [0:inf);
   parameter real v_in = 0.688;
-  parameter real i_bias = 40.0e-6 from [0:inf);
+  parameter real i_bias = 4e-5 from [0:inf);
 
   // mirror
-  parameter real beta = 1.04 from (0:inf);
-  parameter real f_m = 282e6 from (0:inf);
-  parameter real q_m = 0.656 from (0:inf);
-  parameter real f_z = 651e6 from (0:inf);
-  parameter real f_p = 2.05e9 from (0:inf);
+  parameter real beta = 1.02 from (0:inf);
+  parameter real f_m = 2.13e8 from (0:inf);
+  parameter real q_m = 0.746 from (0:inf);
+  parameter real f_z = 3.62e8 from (0:inf);
+  parameter real f_p = 2.29e9 from (0:inf);
 
   // load and dark level
-  parameter real r_eq = 3.87e3 from (0:inf);
-  parameter real c_out = 99.2e-15 from [0:inf);
-  parameter real k_div = 0.445 from [0:1];
-  parameter real i_off = 1.12e-6;
-  parameter real g_unit = 2.05e-6 from [0:inf);
+  parameter real r_eq = 4.08e3 from (0:inf);
+  parameter real c_out = 1.45e-13 from [0:inf);
+  parameter real k_div = 0.307 from [0:1];
+  parameter real i_off = 5.94e-5;
+  parameter real i_unit = 3.32e-6 from [0:inf);
 
   // pins
-  parameter real i_inj = 10.4e-6 from [0:inf);
+  parameter real i_inj = 1.04e-5 from [0:inf);
   parameter real r_iref = 80e3 from (0:inf);
+  parameter real g_mon = 0.1e-3 from [0:inf);
   parameter real v_edge = 0.05 from (0:inf);
 
   real supply, dv, i3, i_r1, code, inject, u;
@@ -70,9 +71,10 @@ module afe_model(in, out, iref, inj0, inj1, inj2, trim0, trim1, trim2, trim3, vd
     code = bit(V(trim0, vss), supply/2, v_edge) + 2*bit(V(trim1, vss), supply/2, v_edge)
            + 4*bit(V(trim2, vss), supply/2, v_edge) + 8*bit(V(trim3, vss), supply/2, v_edge);
     I(out, vss) <+ (V(out, vss) - k_div*supply - V(w) - ddt(V(w))/(`M_TWO_PI*f_z))/r_eq
-                   - i_off - code*g_unit*supply + c_out*ddt(V(out, vss));
+                   - i_off - code*i_unit + c_out*ddt(V(out, vss));
 
-    // reference input
+    // reference input and test switch
     I(iref, vss) <+ V(iref, vss)/r_iref;
+    I(out, mon) <+ g_mon*bit(V(mon_en, vss), supply/2, v_edge)*V(out, mon);
   end
 endmodule

@@ -14,7 +14,7 @@ FREQUENCY = np.logspace(3, math.log10(3e9), 260)
 
 STAGE = model.InputStage(gm3=0.36e-3, g1=56e-6, a0=17.7, f_b=120e6, c_in=118e-15, c_gs=42e-15)
 MIRROR = model.MirrorStage(beta=1.04, f_m=282e6, q_m=0.66, f_z=650e6, f_p=2.05e9, r_eq=3870, c_out=99e-15)
-LEVEL = model.Level(k_div=0.445, i_off=1.12e-6, g_unit=2.05e-6)
+LEVEL = model.Level(k_div=0.30, i_off=63e-6, i_unit=3.70e-6)
 C_LOAD = 39e-15
 
 
@@ -37,9 +37,12 @@ def test_input_impedance_falls_with_the_booster_gain():
 
 
 def test_dark_level_follows_code_and_supply():
-    assert model.dark_level(LEVEL, 3870, 1.8, 0) == pytest.approx(0.445 * 1.8 + 3870 * 1.12e-6)
-    step = model.dark_level(LEVEL, 3870, 1.8, 7) - model.dark_level(LEVEL, 3870, 1.8, 6)
-    assert step == pytest.approx(3870 * 2.05e-6 * 1.8)
+    assert model.dark_level(LEVEL, 4050, 1.8, 0) == pytest.approx(0.30 * 1.8 + 4050 * 63e-6)
+    step = model.dark_level(LEVEL, 4050, 1.8, 7) - model.dark_level(LEVEL, 4050, 1.8, 6)
+    assert step == pytest.approx(4050 * 3.70e-6)
+    # the step holds at either end of the supply, the divider share does not
+    assert model.dark_level(LEVEL, 4050, 1.98, 7) - model.dark_level(LEVEL, 4050, 1.98, 6) == pytest.approx(step)
+    assert model.dark_level(LEVEL, 4050, 1.98, 0) - model.dark_level(LEVEL, 4050, 1.62, 0) == pytest.approx(0.30 * 0.36)
 
 
 def test_bandwidth_of_a_single_pole():
@@ -97,6 +100,28 @@ def test_input_stage_fit_rejects_a_negative_gain():
         model.fit_input_stage(FREQUENCY, z_in, -model.input_current_gain(FREQUENCY, STAGE))
 
 
+def test_loaded_transimpedance_puts_the_whole_admittance_on_n1():
+    # a mirror with input conductance g_in into a load: out = k r_load g_in v(n1)
+    k, r_load, g_in = 1.04, 4000.0, 1e-3
+    s = model.laplace(FREQUENCY)
+    c_n1 = 40e-15
+    y_n1 = 20e-6 + s * 55e-15 + 1 / (1 / (s * 10e-15) + 20e3)
+
+    def mirror(admittance):
+        return k * r_load * g_in / (g_in + admittance)
+
+    # the block run draws its current out of n1 with only c_n1 there, so v(n1) is negative
+    z_m = mirror(s * c_n1)
+    z_n1 = -1 / (g_in + s * c_n1)
+    loaded = model.loaded_transimpedance(FREQUENCY, z_m, z_n1, y_n1, c_n1)
+    assert np.max(np.abs(loaded / mirror(y_n1) - 1)) < 1e-9
+    # c_n1 alone on n1 leaves the block run as it is
+    assert np.max(np.abs(model.loaded_transimpedance(FREQUENCY, z_m, z_n1, s * c_n1, c_n1) / z_m - 1)) < 1e-12
+    # with the sign of z_n1 turned, the extra conductance would raise the gain instead of lowering it
+    wrong = model.loaded_transimpedance(FREQUENCY, z_m, -z_n1, y_n1, c_n1)
+    assert abs(wrong[0]) > abs(z_m[0]) > abs(loaded[0])
+
+
 def test_level_fit_recovers_its_parameters():
     def level(supply, code):
         return model.dark_level(LEVEL, 3870, supply, code)
@@ -104,7 +129,7 @@ def test_level_fit_recovers_its_parameters():
     fitted = model.fit_level(1.8, 1.89, 0, level(1.8, 0), level(1.89, 0), 15, level(1.8, 15), 3870)
     assert fitted.k_div == pytest.approx(LEVEL.k_div, rel=1e-9)
     assert fitted.i_off == pytest.approx(LEVEL.i_off, rel=1e-9)
-    assert fitted.g_unit == pytest.approx(LEVEL.g_unit, rel=1e-9)
+    assert fitted.i_unit == pytest.approx(LEVEL.i_unit, rel=1e-9)
     with pytest.raises(model.ModelError):
         model.fit_level(1.8, 1.8, 0, 0.8, 0.8, 15, 1.0, 3870)
 
@@ -148,6 +173,14 @@ def test_errors_are_positive_where_the_model_is_higher():
     assert lower["zt_error_pct"] < 0
 
 
+def test_trim_code_must_be_a_whole_code():
+    assert model_bench.trim_code(13.0) == 13
+    assert model_bench.trim_code(0.0) == 0
+    for value in (6.5, -1.0, 16.0, float("nan")):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.trim_code(value)
+
+
 def test_deck_body_drops_the_title_and_fixes_includes(tmp_path):
     deck = tmp_path / "benches" / "deck.sp"
     deck.parent.mkdir()
@@ -183,7 +216,8 @@ def test_compiled_model_follows_the_equations(tmp_path):
         "vtrim high 0 1.8",
         "ipd in 0 dc 0 ac 1",
         "cpd in 0 1p",
-        "nfe in out iref 0 0 0 0 high high 0 vdd 0 fe",
+        "nfe in out mon 0 iref 0 0 0 0 high high 0 vdd 0 fe",
+        "rmon mon 0 10meg",
         f"cout out 0 {C_LOAD:g}",
         ".control",
         f"pre_osdi {osdi}",
@@ -220,7 +254,7 @@ def test_model_deck_takes_the_lower_bandwidth(tmp_path):
         cards = card("afe_dark", STAGE, first) + "\n" + card("afe_light", STAGE, second) + "\n"
         deck = tmp_path / "order.sp"
         deck.write_text(model_bench.preamble("order", header, netlist, comparator)
-                        + model_bench.model_deck(osdi, cards))
+                        + model_bench.model_deck(osdi, cards, 6))
         found.append(model_bench.read_printed(model_bench.run_ngspice(deck, tmp_path), ["bw_mhz"])["bw_mhz"])
 
     # the comparator adds about 9 fF to the 30 fF on out

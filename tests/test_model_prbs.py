@@ -109,7 +109,8 @@ def test_reads_a_density():
 
 
 def test_trim_code_nearest_the_target():
-    parameters = {"k_div": 0.445, "r_eq": 3870, "i_off": 1.12e-6, "g_unit": 2.05e-6}
+    parameters = {"k_div": 0.30, "r_eq": 4050, "i_off": 63e-6, "i_unit": 3.70e-6}
     code, levels = model_prbs.trim_code(parameters, 1.8)
     assert code == 7
     assert abs(levels[7] - 0.9) < abs(levels[6] - 0.9)
+    assert abs(levels[7] - 0.9) < abs(levels[8] - 0.9)

@@ -252,10 +252,10 @@ def test_good_case_in_d_cosim(tmp_path):
             pytest.fail(f"{tool} is not on PATH")
     case = Case("good")
     seqbench.build_models(tmp_path)
-    r_eq = seqbench.model_default(seqbench.FRONT_END_MODEL.read_text(), "r_eq")
-    code, level = seqbench.trim(tmp_path / "trim", case, r_eq)
+    beta = seqbench.model_default(seqbench.FRONT_END_MODEL.read_text(), "beta")
+    code, level = seqbench.trim(tmp_path / "trim", case, beta)
     assert abs(level - seqbench.DARK_LEVEL) <= seqbench.TRIM_TOLERANCE
-    checks = seqbench.check_case(case, seqbench.simulate(tmp_path / "good", case, r_eq, code))
+    checks = seqbench.check_case(case, seqbench.simulate(tmp_path / "good", case, beta, code))
     assert failed(checks) == []
 
 
