@@ -3,8 +3,8 @@ BioIsoLink receiver
 
 BioIsoLink is the receive side of an optical isolation barrier in SKY130. An on-chip photodiode of 1 pF drives
 an inductorless transimpedance front end, and two StrongARM latches clocked at 100 MHz slice its output into
-100 Mb/s data. A 4-bit current DAC trims the dark level of the output, and a 3-bit current injector at the input
-lets an on-chip sequencer check the whole chain from one tester pin. The receiver runs from one supply of 1.62 V
+100 Mb/s data. A 4-bit current DAC referred to an on-chip bandgap trims the dark level of the output, and a 3-bit
+current injector at the input lets an on-chip sequencer check the whole chain from one tester pin. The receiver runs from one supply of 1.62 V
 to 1.98 V and takes its bias from a 10 uA reference current.
 
 .. code-block:: text
@@ -13,17 +13,19 @@ to 1.98 V and takes its bias from a 10 uA reference current.
                1 pF, I(t)                                        |     |     |
      pd  ------+---->[ rgc_input ]--n1-->[ mirror_stage ]--out--+-->[ window_comparator ]--> data
                |      regulated          level-shifted          |     latch A, latch B   --> above
-               |      cascode            mirror, poly load      |          ^ en_hi
-          [ injector ]<-- inj[2:0] --+              [ trim_dac ]<-- trim[3:0]
-           10 uA units               |               4-bit, vdd/Rset units
-                                     |
-     iref -->[ bias_dist ]--> nbias, pbias           [ selftest_seq ]<-- st, rst_n, clk
-                                                      kit cells     --> st_done, st_pass
+               |      cascode            mirror, poly load      +--[ monitor ]--> mon     ^ en_hi
+          [ injector ]<-- inj[2:0] --+              [ trim_dac ]<-- trim[3:0]    ^ mon_en
+           10 uA units               |               unary, vref/Rset units
+                                     |                     ^ vref
+     iref -->[ bias_dist ]--> nbias, pbias --> [ reference ]   [ selftest_seq ]<-- st, rst_n, clk
+                                                 bandgap          kit cells     --> st_done, st_pass
 
 The input stage is a feedforward regulated cascode whose booster lowers the input impedance, so the 1 pF
 photodiode does not set the bandwidth. A PMOS mirror with a level-shifted diode copies the current into a poly
-load, and the load's divider and the DAC current set the dark level of ``out`` near 0.9 V. Light raises ``out``
-by about 3.5 kOhm times the photocurrent. Latch A compares ``out`` with ``vthm`` on the rising clock edge and
+load. The load's divider gives 0.30 of the supply, and the DAC adds an offset current and 0 to 15 unit currents,
+all referred to a bandgap and to a resistor on the load's poly, so that the dark level of ``out`` can be set near
+0.9 V at every corner. Light raises ``out`` by about 3.6 kOhm times the photocurrent. A test switch joins ``out``
+to the pin ``mon`` for the trim. Latch A compares ``out`` with ``vthm`` on the rising clock edge and
 gives ``data``. Latch B compares ``out`` with ``vthh`` after the falling edge and gives ``above`` to the
 sequencer, and runs only in self-test.
 
@@ -38,13 +40,14 @@ pd                     analog in    photodiode cathode (node ``in``), anode on v
 iref                   analog in    10 uA reference current into the receiver
 vthm                   analog in    data threshold, 0.97 V at the trim supply
 vthh                   analog in    window threshold, 1.085 V at the trim supply
+mon_en                 in           closes the test switch from ``out`` to ``mon`` while high
 clk                    in           100 MHz sampling clock
 trim0 to trim3         in           static dark-level trim code, trim0 the least significant bit
 st                     in           self-test start, active high, may change at any time
 rst_n                  in           asynchronous reset of the sequencer, active low
 data                   out          sliced data, valid after the rising clock edge
 st_done, st_pass       out          self-test finished, and its result
-out                    analog out   transimpedance output, for observation and trim
+mon                    analog out   ``out`` through the test switch, for the trim; open or on vss otherwise
 =====================  ===========  ============================================================================
 
 Operating conditions
@@ -58,16 +61,19 @@ temperature                        -40 C to 85 C
 reference current                  10 uA into ``iref``
 clock                              100 MHz, 50% duty cycle, edges of 100 ps or faster through 50 Ohm
 photodiode                         1 pF, 0 uA (dark) to 40 uA (light) at 100 Mb/s
-load on ``out``                    the window comparator and 30 fF
+load on ``out``                    the window comparator, the open test switch and 30 fF
 thresholds                         ``vthm`` 0.97 V and ``vthh`` 1.085 V at the trim supply, each driven
-                                   through 1 kOhm or less, and following 0.53 of any later supply change
+                                   through 1 kOhm or less, and following 0.30 of any later supply change
+``mon``                            a DC meter of 10 MOhm or more and up to 2 pF while ``mon_en`` is
+                                   high, never driven above ``out``
 =================================  ======================================================================
 
 Electrical characteristics
 --------------------------
 
 Minimum and maximum are taken over the three sign-off corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
-high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Typical is tt. The source column says which netlist
+high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Typical is tt. Every figure is taken at the trim code
+that the part's own search through ``mon`` finds. The source column says which netlist
 made each figure and which bench. "Extracted" is the receiver with rgc_input and mirror_stage extracted from
 their layout (capacitance only) and every other block as its schematic, in the sign-off run ``signoff run
 signoff/bioisolink.toml --release`` (``runs/release/result.txt``), whose figures the CI run of ``make test``
@@ -86,27 +92,27 @@ Rows with 40 samples give the range over 40 fixed mismatch samples.
      - Unit
      - Source
    * - DC transimpedance, 1 pF photodiode
-     - 69.62
-     - 70.77
-     - 71.65
+     - 70.16
+     - 71.22
+     - 72.02
      - dBOhm
      - extracted, ``ac``
    * - -3 dB bandwidth, 1 pF photodiode, 0 and 40 uA
-     - 261
-     - 286
-     - 301
+     - 243
+     - 249
+     - 265
      - MHz
      - extracted, ``ac``
    * - peaking of the transimpedance
      - 0
-     - 0.04
-     - 0.47
+     - 0
+     - 0.08
      - dB
      - extracted, ``ac``
    * - input-referred noise, 1 kHz to 60 MHz (estimate from ``.noise``)
-     - 69.9
-     - 74.7
-     - 80.1
+     - 96.3
+     - 97.0
+     - 97.0
      - nA rms
      - extracted, ``noise``
    * - phase margin of the regulated-cascode loop, 0 and 40 uA
@@ -122,8 +128,8 @@ Rows with 40 samples give the range over 40 fixed mismatch samples.
      - dB
      - extracted, ``loop``
    * - phase margin of the mirror loop, 0 and 40 uA
-     - 59.3
-     - 59.3
+     - 59.2
+     - 59.2
      - 61.3
      - deg
      - extracted, ``mirror``
@@ -134,76 +140,94 @@ Rows with 40 samples give the range over 40 fixed mismatch samples.
      - bits
      - extracted, ``prbs``
    * - vertical eye opening at the slicer input
-     - 122
-     - 138
+     - 128
      - 145
+     - 154
      - mV
      - extracted, ``prbs``
    * - supply power while receiving
      -
-     - 0.807
+     - 0.901
      -
      - mW
      - extracted, ``prbs``
    * - dark level of ``out`` after trim, 40 samples
-     - -14.2
+     - -6.4
      -
-     - 8.4
+     - 7.4
      - mV from 0.9 V
      - extracted, ``trim``
-   * - dark level of ``out`` before trim (code 6), 40 samples
-     - -126
+   * - dark level of ``out`` before trim (code 7), 40 samples
+     - -100
      -
-     - 103
+     - 80
      - mV from 0.9 V
      - extracted, ``trim``
    * - trim DAC step, largest
-     - 12.6
-     - 14.3
-     - 15.8
+     - 13.18
+     - 13.56
+     - 13.71
+     - mV
+     - extracted, ``dac``
+   * - trim DAC step, largest over 40 samples
+     - 13.07
+     -
+     - 14.58
      - mV
      - extracted, ``dac``
    * - trim DAC span, code 0 to 15
-     - 189
-     - 214
-     - 237
+     - 197
+     - 203
+     - 205
      - mV
      - extracted, ``dac``
+   * - ``vref``
+     - 182.9
+     - 183.8
+     - 184.2
+     - mV
+     - extracted, ``ref_start``
    * - settling of ``out`` to 1 mV after a code step of 0 to 15 or back
      -
-     - 3.0
-     - 3.2
+     - 3.9
+     - 4.9
      - ns
      - extracted, ``runs/trim_settle``
+   * - drop from ``out`` to ``mon`` into a 10 MOhm meter
+     - 0.34
+     - 0.39
+     - 0.75
+     - mV
+     - extracted, ``trim``
    * - injector transimpedance at code 4 against the photodiode
      - -0.99
      - -0.41
-     - -0.40
+     - -0.41
      - %
      - extracted, ``inject``
    * - distance from the operating point 3 us after a 1 us supply ramp
      -
-     - 0.14
-     - 0.36
+     - 0.26
+     - 0.35
      - mV
      - extracted, ``startup``
    * - model bandwidth against the extracted core
-     - 3.9
-     - 5.7
-     - 5.7
+     - -3.1
+     - -3.1
+     - -1.2
      - %
      - model, ``model``
    * - model DC transimpedance against the extracted core
-     - 0.65
-     - 0.71
-     - 0.94
+     - -1.24
+     - -1.13
+     - -0.89
      - %
      - model, ``model``
    * - Q factor of a 32,767-bit PRBS15 with input noise
-     - 87
-     - 91
-     - 99
-     - 
+     - 83
+     - 97
+     - 103
+     -
      - model, ``runs/model_prbs``
 
 The self-test passes at the three corners, and with a trim found at 1.8 V it passes at 1.62 V and 1.98 V, where
@@ -212,14 +236,16 @@ ngspice has no periodic noise analysis and its devices are silent in transient. 
 spread that intersymbol interference leaves at the decision instant, and the bit error ratio that it implies
 lies below 1e-1000 at every corner.
 
-Two rows of the specification are not met. The trim span reaches 189 mV at slow_cold, 214 mV at tt and 237 mV at
-fast_hot against 240 mV, because the step that holds the 16 mV limit at 1.98 V is smaller at 1.62 V. Over 40
-mismatch samples the largest step reaches 17.8 mV at fast_hot against 16 mV. The trimmed level holds its 15 mV
-limit at every corner in spite of both.
+One row of the specification is not met. The trim span reaches 197 mV at slow_cold, 203 mV at tt and 205 mV at
+fast_hot against 240 mV, because fifteen steps of at most 16 mV reach 240 mV only if every step is exactly 16 mV,
+and the step is set near 13.6 mV so that the largest step over 40 mismatch samples, a row of the project's own
+(at most 16 mV), stays under 15 mV. The trimmed level holds within 7.4 mV of 0.9 V at every corner and crossing
+over 40 samples. The self-test fails a good part at the crossing of fast transistors, 1.98 V, 85 C and high
+resistors, where the transimpedance (4.4 kOhm) lies at the top of its window (``runs/crossings/results.txt``).
 
 The sequencer, through the stock OpenROAD flow at a 10 ns clock (``flow``), routes with no violation, with a worst
 setup slack of 0.36 ns and hold slack of 0.64 ns at the slow corner and 1.04 ns and 0.16 ns at the fast corner,
-each with a 5% derate. The drawn blocks take 858.8 um2 (rgc_input) and 1016.1 um2 (mirror_stage).
+each with a 5% derate. The drawn blocks take 858.8 um2 (rgc_input) and 1018.6 um2 (mirror_stage).
 
 Typical curves
 --------------
@@ -244,12 +270,10 @@ Thresholds
 ----------
 
 ``vthm`` must lie between the dark level and the light level of ``out``, and ``vthh`` above the level that code
-4 of the injector gives and below that of code 7. The dark level follows 0.53 of any supply change after the trim
-at a code near 6, so both thresholds must follow 0.53 of the same change, for example from a divider between the
-supply and a reference. A part trimmed at one supply and run with fixed thresholds at another makes errors: at
-1.98 V after a trim at 1.8 V the PRBS7 bench made 52 errors with fixed thresholds. The share of the supply is
-about 0.48 at code 0 and 0.61 at code 15, so a part that trims to a code far from 6 must be trimmed at the supply
-that it runs at.
+4 of the injector gives and below that of code 7. The dark level follows 0.30 of any supply change after the trim,
+at every code, so both thresholds must follow 0.30 of the same change, for example from a divider between the
+supply and a reference. The rest of the level and the trim step are referred to the on-chip bandgap and do not
+follow the supply.
 
 Tester procedure
 ----------------
@@ -258,18 +282,21 @@ Power-up
 ~~~~~~~~
 
 Hold ``rst_n`` low and ``st`` low, keep the photodiode dark, and start the clock. After the supply reaches its
-value, wait at least 3 us: the bias lines are filtered at about 350 kHz, and 3 us after a supply ramp of 1 us
-the operating point lies within 0.36 mV of its final value at every corner (``startup``). ``data`` stays low in
-the dark from the first clock edge. Release ``rst_n`` away from a rising clock edge.
+value, wait at least 3 us: the bias lines and the DAC's gates are filtered at 350 to 500 kHz, and 3 us after a
+supply ramp of 1 us the operating point lies within 0.35 mV of its final value at every corner (``startup``). The
+bandgap was shown to start from supply ramps of 1 us, 100 us and 1 ms (``startup``, ``ref_start``,
+``runs/crossings``). Hold ``mon_en`` low. ``data`` stays low in the dark from the first clock edge. Release ``rst_n`` away from a rising clock edge.
 
 Trim
 ~~~~
 
-With the photodiode dark, set each code from 0 to 15 on ``trim0`` to ``trim3``, measure ``out`` at each, and
-keep the code whose level lies nearest 0.9 V. ``out`` settles within 1 mV in 3.2 ns after a code step, so one
-measurement per code at the tester's own pace serves. A part trims to a code from 6 to 8 at 1.8 V, and to codes
-near 0 at fast corners and near 15 at slow corners of a supply at either end of its range. The code is held
-afterwards, and the thresholds then follow the supply as above.
+With the photodiode dark and ``rst_n`` low, raise ``mon_en`` and read ``mon`` with a DC meter of 10 MOhm or more.
+Set each code from 0 to 15 on ``trim0`` to ``trim3``, read ``mon`` at each, keep the code whose level lies
+nearest 0.9 V, and lower ``mon_en``. The switch passes ``out`` to ``mon`` with a drop of at most 1 mV into a
+10 MOhm meter. ``out`` settles within 1 mV in a few nanoseconds after a code step, so one reading per code at the
+tester's own pace serves. Every bench of the sign-off trims the part this way. A part trims to codes 6 to 9 at
+1.8 V and 27 C, to 11 to 15 at the slow corner and to 1 to 4 at the fast corner. The code is held afterwards, and
+the thresholds then follow the supply as above.
 
 Self-test
 ~~~~~~~~~
@@ -300,8 +327,10 @@ Behavioural model
 
 ``model/afe_model.va`` is a continuous-time Verilog-A model of the front end with the ports of ``afe``. It
 compiles with OpenVAF and loads into ngspice as OSDI. Its defaults are the fit at tt, and ``bioisolink/model_bench.py``
-fits it to the drawn blocks at any corner. The model is linear about its operating point, so the bench fits it at
-0 uA and at 40 uA and compares the lower bandwidth of the two with the core's.
+fits it to the drawn blocks at any corner and at the trim code that the core's search finds. The model is linear
+about its operating point, so the bench fits it at 0 uA and at 40 uA and compares the lower bandwidth of the two
+with the core's. Its dark level is k_div vdd + r_eq (i_off + code i_unit), with an offset and a unit current that do
+not follow the supply, and ``mon`` follows ``out`` through a conductance while ``mon_en`` is high.
 
 Layout
 ------
@@ -312,4 +341,4 @@ Layout
 
 .. figure:: plots/mirror_stage_layout.png
 
-   mirror_stage, 1016.1 um2, with M8 and M9 in one common-centroid row.
+   mirror_stage, 1018.6 um2, with M8 and M9 in one common-centroid row.

@@ -85,58 +85,26 @@ the gain, and small, because its drain is the node whose capacitance costs the m
 at 0.5 um the copied current spread from 46 to 112 uA over the corners. M3 is 60 um wide, which lowers x at
 injector code 7 and gives back the headroom of M6 that a smaller M1 costs through a higher ``in``.
 
-Dark level and DAC step
------------------------
+Supply-scaled dark level
+------------------------
 
-The dark level of ``out`` is
+Until the release the dark level of ``out`` was
 
-    V_out = a vdd + (I_M9 - I_M12) R_eq + n I_unit R_eq
+    V_out = a vdd + (I_M9 - I_M12) R_eq + n vdd R_eq/(64 Rset)
 
-with the divider share a = RA/(RA + RB) = 0.451 and R_eq = RA || RB of 3.87 kOhm (an ngspice operating point of
-RA and RB alone at tt, 27 C, with 0 and 1 uA into ``out``). M12 in ``mirror_stage``
-has the size of M4 and sits on the same ``nbias``, so it takes back the 40 uA that M9 copies in the dark, and the
-reference current leaves no share in the level. In ``trim_dac`` an error amplifier holds ``rset`` at the tap
-vdd/8, an NMOS follower passes vdd/(8 Rset) out of a PMOS diode eight units wide, and each unit carries one
-eighth of the diode current. Rset is res_high_po in the width of RA and RB, so the step vdd R_eq/(64 Rset) follows
-the supply and not the resistor corner, and the whole level is close to a fixed share of the supply.
+with a = 0.451, R_eq = 3.87 kOhm and binary units of vdd/(64 Rset) from a converter that held ``rset`` at a
+tap vdd/8. Rset in the width of RA and RB made the step follow the supply and not the resistor corner. With both
+blocks extracted the step was 14.30, 12.60 and 15.83 mV at tt, slow_cold and fast_hot, the span 214, 189 and
+237 mV, and the trimmed level -6.6..6.0, -14.2..5.2 and -7.1..8.4 mV over 40 samples, with the level at code 6
+at -24..2, -126..-95 and 79..103 mV (CI run of that design, both blocks extracted).
 
-==============================================  ==========  ==========  ==========
-Figure (both blocks extracted)                  tt          slow_cold   fast_hot
-==============================================  ==========  ==========  ==========
-largest step (``dac``)                          14.30 mV    12.60 mV    15.83 mV
-span (``dac``)                                  214 mV      189 mV      237 mV
-level after trim, 40 samples (``trim``)         -6.6..6.0   -14.2..5.2  -7.1..8.4
-level at code 6, 40 samples                     -24..2      -126..-95   79..103
-converter loop margin (``dac_loop``)            78.6 deg    76.4 deg    80.0 deg
-==============================================  ==========  ==========  ==========
-
-The fast corner at 1.62 V trims to -5.9 to 5.8 mV over 40 samples, and the crossings are in
-``runs/crossings/results.txt`` and ``runs/crossings/trim_window.txt``. The trim must reach 0.885 V at code 15 on
-the low supply and stay under 0.915 V at code 0 on the high supply for every sample, and the share a is centred
-between the two. The worst samples sit at -14.2 mV (slow_cold, code 15) and +14.9 mV (ff_high_rc, code 0), so
-the window has less than 1 mV to spare at either end. What remains of I_M9 - I_M12 comes from the mirror, where
-M9 sees a larger V_SD than M8, and from the DC current of R1, and it moves the level by about 23 mV between the
-slow and fast transistors. The mismatch over 40 samples is 4 to 6 mV (sigma) at code 0, mostly from M8/M9 and
-M12/M4 (load resistors twice as wide moved it by only 0.2 mV), and about 1 mV more at code 15. With mismatch the
-largest step reaches 17.8 mV at fast_hot (``runs/trim_step/mismatch.txt``), which stays open, because a smaller
-nominal step leaves the slow corner short of reach. Units of four times the gate area halve the sigma of the step
-(0.28 mV) and meet the row at 15.98 mV with a set resistor of 32.45 um, but code 15 at slow_cold then loses fifteen
-times the smaller step and the trimmed level there reaches -21.2 mV. At 31.40 um both miss (16.49 mV and
--15.4 mV). The four-fold unit gates also moved the gate filter of XRF (0.35/100) to about 90 kHz, and ``dac_start``
-missed by 60 mV until XRF was shortened to 0.35/25 (``runs/trim_step/attempt3.txt``).
-
-With the trim code held, the level follows 0.53 of any supply change (``trim`` at 1.62, 1.8 and 1.98 V with the
-code of 1.8 V: 0.527 at tt, 0.526 at slow_cold and 0.524 at fast_hot). The span row stays open, because a step
-of at most 16 mV at 1.98 V is 13.1 mV at 1.62 V (``runs/trim_span/vdd_scaled_dac.txt``).
-
-The ``dac_loop`` bench opens the converter loop between ``rset`` and ``sense`` with a Tian probe at codes 0 and
-15. The gate capacitor on ``ctl`` sets a crossover near 5 MHz, well below the pole at ``rset``. The code does not
-move the loop, because the unit gates sit behind the filter resistor. The unit gates (about 4.7 pF) and XRF form a
-filter near 350 kHz, as on the bias lines, which keeps the amplifier noise out of ``out`` and lets the level
-settle within the 3 us that the ``prbs`` bench leaves after its ramp. The ``dac_start`` bench ramps the supply over
-1 us at code 15, and at 4 us the level is within 0.3 mV of the operating point at every corner, so the loop has
-no zero-current state. A follower drives Rset rather than a PMOS pass device, because a PMOS gate would sit
-above the sources of the PMOS input pair at the fast corner.
+Because both the level and the step followed the supply, the code that reached 0.9 V moved from about 14.5 at
+slow_cold to 0 at fast_hot: 12.7 of the 15 codes went to the supply range, and the trimmed level kept 0.8 mV to
+its limit at slow_cold and 0.1 mV at ff 1.98 V 85 C high R (``runs/crossings/trim_window.txt``). The binary
+transition from code 7 to 8 summed the errors of fifteen units, so the largest step reached 17.8 mV at fast_hot
+over 40 samples (``runs/trim_step/mismatch.txt``). Larger units traded that row for the trimmed level at
+slow_cold (``runs/trim_step/attempt3.txt``). The level also followed 0.53 of any supply change, so the
+thresholds had to follow it (SR1). The fix is the design of the next section.
 
 Fixed-current DAC at the crossings
 ----------------------------------
@@ -495,10 +463,11 @@ at the corner, receives 32,767 bits of PRBS15 at 100 Mb/s plus a seeded noise cu
 the extracted core's input-referred density from ``.noise`` (the larger of 0 and 40 uA at each frequency, up to
 1 GHz). ``out`` is sampled once a bit at the phase of the largest Q. The first band integral of the density
 stopped at the last sweep point below 60 MHz and read 9% low, which its test caught, and the band edges are now
-interpolated. The noise of the stimulus in the 1 kHz to 60 MHz band comes within 0.2% of the integral of the
-density that made it (76.7, 71.7 and 82.4 nA at tt, slow_cold and fast_hot), which lies 2.6 to 3.0% above the
-``noise`` bench's figure, ngspice's own integral over a sweep that ends at 60 MHz. The Q factor is 87 to 99, set by the spread that intersymbol interference leaves, not by noise, so
-the bit error ratio that it implies is far below any that a record could show.
+interpolated. The noise of the stimulus in the 1 kHz to 60 MHz band comes within 0.5% of the integral of the
+density that made it (99.2, 98.6 and 99.0 nA at tt, slow_cold and fast_hot, at the trimmed code), which lies 2.3
+to 2.4% above the ``noise`` bench's figure, ngspice's own integral over a sweep that ends at 60 MHz. The Q factor
+is 83 to 103, set by the spread that intersymbol interference leaves, not by noise, so the bit error ratio that it
+implies is far below any that a record could show.
 
 Sequencer bench
 ---------------
@@ -523,3 +492,135 @@ loads the compiled sequencer with ``vvp -n`` before ngspice starts. Parameters i
 ``.control``, so the case deck uses a ``.tran`` line and ``run``. The code-7 fault (``tests/faults``) makes four of
 the 87 checks fail: st_pass of the good part, of the part too low for the window, of latch B stuck at 0 and of the
 fresh run after a reset.
+
+
+Absolute dark level and unary trim
+----------------------------------
+
+The dark level of ``out`` is
+
+    V_out = a vdd + (I_M9 - I_M12) R_eq + (I_off + n I_unit) R_eq
+
+with a = RA/(RA + RB) = 0.30 and R_eq = RA || RB of about 4.25 kOhm. ``reference`` makes ``vref`` of about
+0.183 V from a bandgap core, and the converter of ``trim_dac`` holds ``rset`` at ``vref``. I_unit is vref/(8
+Rset) and I_off is four times the current of a second follower into a second set resistor, both on the load's
+poly in its width, so (I_off + n I_unit) R_eq depends on ``vref`` and on ratios of like resistors only. The 15
+units are unary behind a thermometer decoder of kit cells, so a step carries the mismatch of one unit. A test
+switch (``monitor``) joins ``out`` to the pin ``mon`` while ``mon_en`` is high, and every trim search reads the
+level there with a DC meter (10 MOhm and 2 pF of pad), as a tester does.
+
+An iref times poly share would follow the resistor corner (0.828 to 1.177 over the crossings), and supply and
+resistor corner are independent over the crossings, so no blend of the two shrinks the spread of the level below
+that of the supply share alone. A share from the reference carries the reference's relative noise into ``out``,
+while the supply share carries resistor noise only, so the level keeps a supply share of 0.30 and takes the rest
+from the reference. The figures below come from ``signoff sim signoff/bioisolink.toml`` with rgc_input and
+mirror_stage extracted, each bench at the code that its own trim search found.
+
+===========================================  ============  ============  ============
+Figure                                       tt            slow_cold     fast_hot
+===========================================  ============  ============  ============
+vref (``ref_start``, operating point)        183.8 mV      182.9 mV      184.2 mV
+code found by the trim search                8             13            2
+largest step (``dac``)                       13.56 mV      13.18 mV      13.71 mV
+span (``dac``)                               203 mV        197 mV        205 mV
+largest step, 40 samples (``dac``, mV)       13.39..14.49  13.07..14.28  13.51..14.58
+level after trim, 40 samples (``trim``, mV)  -6.2..5.2     -5.7..7.4     -6.4..5.6
+level at code 7, 40 samples (``trim``, mV)   -27..9        -100..-59     47..80
+codes found over 40 samples (``trim``)       6..9          11..15        1..4
+reference loop margin (``ref_loop``)         68.2 deg      57.7 deg      73.6 deg
+===========================================  ============  ============  ============
+
+With the trim code held, the level follows about 0.31 of a supply change (k_div of the model fit, 0.307 at tt),
+so the thresholds follow 0.30 of the change after the trim and the rule no longer depends on the code. The supply
+current at tt rises by about 55 uA against the supply-scaled design (``prbs``: 0.901 mW against 0.807 mW), from
+the reference (about 17 uA), the offset leg and its copies, less the smaller RB current.
+
+Reference
+~~~~~~~~~
+
+The core is a current-mode bandgap on the kit's vertical PNP, one device against 24, so the PTAT voltage is
+83 mV at 27 C. Each CTAT leg is 14 segments and R0 two, which holds vref within 182.5 to 184.5 mV over the
+corners and the crossings (schematic). Every resistor is a string of equal 0.35/21.36 um segments. An
+NMOS-input amplifier holds the two emitter nodes equal, and the gate capacitor on ``pg`` sets its loop.
+
+Noise of an absolute level
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first plan took the whole level from the reference (no RB, offset current of about 160 uA). With a first
+bandgap of 3 uA branches the ``noise`` bench gave 183 nA at tt and 231 nA at ff 1.62 V 85 C low R, against the
+150 nA limit and 75 to 80 nA before. Removing the reference's noise with an ideal 1 nF on ``vref`` and on the
+offset gate brought it back to 80 nA. The amplifier pair, the core mirror and the offset gate filter's kT/C noise
+reach ``out`` in proportion to the level that the reference carries, and the start-up rows leave no room for a
+filter below about 400 kHz. The fix is fourfold: a supply share of 0.30, which halves the reference's share of
+the level, 24 PNPs instead of 8 (PTAT voltage 83 mV instead of 55 mV, so the amplifier's noise counts 1.5 times
+less), a larger amplifier pair with long loads in both amplifiers, and a 7 pF capacitor behind a shorter
+resistor on the offset gate. The bench now gives 97 to 98 nA at the three corners at the trimmed code.
+
+Offset current through a switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fixed part of the level was first 20 more copies of the unit behind one always-on switch. The switch was in
+triode, so the drains of the 20 units (18.38/2 each) hung on ``out`` through its resistance, and the bandwidth at
+tt fell from 277 to 172 MHz at code 8. The offset now comes from its own leg: a second follower and set resistor
+into a diode 14/1, with four copies of the diode on ``out``.
+
+Low-current states of the reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first start-up compared a copy of the core current with a small sink and let go once the core carried more.
+In the reading of the plan (TR2 in the review table) the core rested at a low current with both emitter nodes
+equal after slow supply ramps of 10 us to 1 ms and in 22 of 240 operating points from a low starting guess: below
+about 0.75 V at -40 C the NMOS pair is off, and with the PNPs off the two legs are alike, so the amplifier has no
+error to act on. A higher threshold on the core current failed too, at ss 1.62 V -40 C low R, where the wrong
+state sat at the threshold itself. The start-up now senses whether the amplifier's pair conducts, through a copy
+of its load current against a sink from ``nbias``, and pulls the amplifier output down until it does. The PNP
+bases sit on a segment to vss (about 0.1 V), which lifts the emitter nodes above the point where the pair turns
+off and keeps the amplifier's tail in saturation at 85 C (TR4), while the base node's noise stays common mode.
+``ref_start`` ramps the supply over 100 us and finds vref within 0.0005 mV of its operating point at the three
+corners over 40 samples, and the crossings record adds a ramp of 1 ms.
+
+Loop of the reference
+~~~~~~~~~~~~~~~~~~~~~
+
+The capacitor meant for ``pg`` was first written with its drain on ``pg`` and its gate on vdd, as once before in
+the mirror stage. Later, the copy of the core current that the first start-up used had 384 um2 of gate on ``pg``.
+When the start-up moved to the amplifier's load current, that gate went too and the loop margin at slow_cold fell
+from 61.5 to 48 degrees. The gate capacitor on ``pg`` is now 70/10 (about 6 pF), which gives 57.7 degrees.
+
+Monitor switch
+~~~~~~~~~~~~~~
+
+The first switch was a transmission gate with its bodies on the rails. At 1.62 V and -40 C both devices were off
+around 0.9 V by body effect, and the 10 MOhm meter read ``mon`` 42 mV below ``out``, so the search picked code 15
+and the trimmed level was +25.7 mV (TR1). A single NMOS in its own p-well with the body on ``mon`` conducts with
+the 0.7 V of gate drive left there. At 10/0.15 the meter read ``mon`` 0.34 to 1.1 mV below ``out`` over the
+corners, crossings and 40 samples each (schematic). The switch is now 16/0.15, and the ``trim`` bench reads it
+0.34 to 0.75 mV below ``out`` at the three corners (extracted core).
+
+Kick at the decision instant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the new load on ``out`` (RA || RB of 4.25 kOhm, the offset copies and the switch) the threshold copy of the
+latches no longer matched, and ``prbs`` gave kick_decision_mv of 7.9, 6.6 and 7.0 mV at tt, slow_cold and
+fast_hot. The copy resistor is now 1.41/17.25 um (R_eq) and its gate capacitor 11.5/2, which gives 2.4, 1.8 and
+4.5 mV.
+
+Trim search in every bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/trim_search.inc`` holds the tester's search in a ``.control`` section of its own, which ngspice runs
+before the deck's. The 16 operating points of the search came before every other analysis, so ngspice numbered the
+later plots differently, and decks that named ``ac1`` or ``noise1`` failed. The decks now keep the name of the
+current plot after each analysis. Vectors made by ``let`` after the search belonged to its last operating-point
+plot and were gone after the next analysis, so the loop benches keep their accumulators in the constants plot.
+
+Cascade of measured responses at a high code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the part at its trimmed code, slow_cold runs at code 13, and at 40 uA the model's bandwidth came out 10.9%
+below the core's (216 against 243 MHz). The block run of the mirror stage had only the capacitance of the input
+stage's output on n1, while the core has its whole output admittance there. At code 13 and 40 uA the mirror is slow
+(152 MHz alone), and the response is shallow near -3 dB, so the difference moved the -3 dB point by a fifth.
+The fit now puts the rest of the measured admittance on n1 by a Norton correction of the mirror's transimpedance
+(``model.loaded_transimpedance``). The corrected mirror gives 168 MHz against 167 MHz injected at n1 of the core,
+and the model lies within 3.1% of the core at the three corners.

@@ -4,6 +4,8 @@ Design review
 The architecture was reviewed against the requirements before design work (DR rows), again in a second reading
 (SR rows), then the first whole receiver was read and run at the corners and crossings (RV rows), and the changed
 plan of the input stage, the output level and the trim DAC was read by a reviewer with no part in it (CR rows).
+The release's plan of the absolute dark level, the unary trim and the monitor switch was read and run the same
+way (TR rows).
 Each row is a case that broke the design, with the fix that the design carries, or the reason for none, and the
 row or run that covers it. Figures of the RV and CR rows come from ``signoff sim`` runs with rgc_input and
 mirror_stage extracted (capacitance only) unless another run is named.
@@ -77,8 +79,8 @@ mirror_stage extracted (capacitance only) unless another run is named.
      - A part trimmed at 1.8 V with a fixed ``vthm`` sees its dark level move by 0.39 (0.53 since RV2) of any later supply change,
        so at 1.98 V the dark level meets the threshold.
      - high
-     - The thresholds must follow 0.53 of any supply change after trim, as the pins table states. The benches
-       apply that rule.
+     - The thresholds must follow the supply share of the dark level after trim, as the pins table states: 0.53
+       until the release, 0.30 since (RV8). The benches apply that rule.
      - The own rows prbs_supply_drift and selftest_supply_drift: ``prbs`` and ``selftest`` with the code found
        at 1.8 V and the supply at 1.62 and 1.98 V. With fixed thresholds ``prbs`` made 52 errors at 1.98 V
        (``runs/review_sr1_fixed_thresholds.txt``).
@@ -96,8 +98,8 @@ mirror_stage extracted (capacitance only) unless another run is named.
      - Latch B's clock passes four kit delay buffers after the gate, so it decides 1.2 to 2.8 ns after the falling
        edge, when the kick has decayed.
      - ``selftest`` prints the margin of latch B at each code (margin_b0_mv, margin_b4_mv, margin_b7_mv): at least
-       32.9, 44.9 and 41.3 mV at slow_cold, fast_hot and tt, and 26.5 mV over 40 samples at fast_hot
-       (``runs/selftest_mismatch/fast_hot.txt``).
+       21.2, 49.5 and 23.2 mV at slow_cold, fast_hot and tt in the release run, and 27.8 mV over 40 samples at
+       fast_hot (``runs/selftest_mismatch/fast_hot.txt``).
    * - SR4
      - The bias filters (about 0.47 us) must settle after power-up before the pattern or the self-test, or the
        dark level and the injector currents are still moving.
@@ -105,7 +107,8 @@ mirror_stage extracted (capacitance only) unless another run is named.
      - The ``prbs`` and ``selftest`` benches start from the trimmed operating point, and the ``startup`` bench shows
        that a supply ramp reaches that point.
      - The own rows startup_settled and startup_dark at every corner: out, nbias and pbias within 0.36 mV of the
-       operating point 3 us after a 1 us ramp, and ``data`` low in the dark throughout.
+       operating point 3 us after a 1 us ramp (0.35 mV since the release), and ``data`` low in the dark
+       throughout.
    * - RV1
      - R1 carried (V_GS3 - V_SG2)/R1 at DC, so the booster current followed the NMOS/PMOS threshold difference. The
        DC loop gain was 3.4 dB at tt, 7.8 dB at slow_cold, -4.4/-8.6 dB at fast_hot and -20.4 dB at ff 1.62 V
@@ -136,18 +139,19 @@ mirror_stage extracted (capacitance only) unless another run is named.
    * - RV4
      - The DAC step rode on the poly corner: 19.4 mV at ff 1.98 V 85 C high R, 11.9 mV at ss 1.62 V -40 C low R.
      - medium
-     - The unit current is vdd/(8 Rset) with Rset of the load's poly and width, so the step is vdd R_eq/(64 Rset).
-     - trim_step: 14.3, 12.6 and 15.8 mV at tt, slow_cold and fast_hot. At the crossings 12.8, 12.8 and 15.7 mV
-       (``runs/crossings``), which a row cannot hold because ``at`` cannot set the resistor corner.
+     - The unit current was vdd/(8 Rset) with Rset of the load's poly and width, so the step was vdd R_eq/(64
+       Rset). Since the release it is vref/(8 Rset), so the step follows neither the poly corner nor the supply.
+     - trim_step: 13.56, 13.18 and 13.71 mV at tt, slow_cold and fast_hot. At the crossings 13.1 to 14.5 mV
+       over 40 samples (``runs/crossings``), which a row cannot hold because ``at`` cannot set the resistor corner.
    * - RV5
      - No run showed a good part passing its self-test under mismatch at fast_hot, where code 7 sat about 20 mV
        above vthh.
      - medium
-     - With the booster acting at the fast corner the transimpedance there rose to 3.0 kOhm (69.6 dBOhm in the CI
-       run of the README's Results), so code 7 sits about 45 mV above vthh. ``make selftest-mismatch`` runs 40 samples and records the pass count and each failing
-       sample with its margins.
-     - ``runs/selftest_mismatch/fast_hot.txt``: 40 of 40 samples pass. Latch B's least margin is 26.5 mV at
-       code 7 and 38.4 mV at code 4, with trim residuals up to 9.4 mV.
+     - With the booster acting at the fast corner the transimpedance there rose to 3.0 kOhm, and since the
+       release to 3.3 kOhm (70.16 dBOhm), so code 7 sits about 55 mV above vthh. ``make selftest-mismatch`` runs
+       40 samples and records the pass count and each failing sample with its margins.
+     - ``runs/selftest_mismatch/fast_hot.txt`` (recorded again for the release): 40 of 40 samples pass. Latch B's
+       least margin is 44.4 mV at code 7 and 27.8 mV at code 4, with trim residuals up to 6.4 mV.
    * - RV6
      - The table lacked the third and fourth cases of the second reading of the plan.
      - low
@@ -170,25 +174,23 @@ mirror_stage extracted (capacitance only) unless another run is named.
        part: latch B's margin at code 4 is -1.8 mV at ff 1.98 V 85 C high R and +12.6 mV at code 7 at ss 1.62 V
        -40 C low R in the nominal sample.
      - high
-     - None yet. The cure is an injector unit taken from the DAC's vdd/Rset reference, so codes 4 and 7 track the
-       load, with vthh proportional to the supply, and an ``inject`` bench that measures the real unit current.
-       That changes the injector and the threshold pins, so it is left for the next release.
-     - ``runs/crossings/results.txt`` (selftest margins at the crossings). The self-test rows at the three corners
-       hold.
+     - None yet. The window is placed anew with the self-test's codes and thresholds in a later release. Since the
+       release's R_eq of 4.25 kOhm (RV12) the self-test fails at ff 1.98 V 85 C high R (latch B's margin at code
+       4 -7.6 mV).
+     - ``runs/crossings/results.txt`` (selftest margins at the crossings), listed in ``signoff/pending`` as
+       crossings:spec:selftest. The self-test rows at the three corners hold.
    * - CR2
      - With mismatch the DAC step exceeds 16 mV at 1.98 V: 17.8 mV in the worst of 40 samples at fast_hot, with
        15.8 mV nominal.
      - medium
-     - None. A nominal step small enough for 3 sigma leaves the slow corner short of reach. Units of four times the
-       area halve the sigma and meet this row at 15.98 mV, but the smaller step leaves the trimmed level at slow_cold
-       at -21.2 mV (``runs/trim_step/attempt3.txt``).
-     - The own row trim_step_mismatch, unmet and listed in ``signoff/pending``.
+     - None in that design: units of four times the area met this row at 15.98 mV, but the smaller step left the
+       trimmed level at slow_cold at -21.2 mV (``runs/trim_step/attempt3.txt``). Fixed since by RV8.
+     - The own row trim_step_mismatch, met since the release (14.58 mV worst of 40 at fast_hot).
    * - CR3
      - The dark level's share of a supply change depends on the code (about 0.48 at code 0, 0.53 at code 6, 0.61
        at code 15), so the rule that thresholds follow 0.53 of a supply change holds only for a code near 6.
      - medium
-     - A part trimmed at 1.8 V lands on codes 6 to 8 at every corner, and the rule is stated for that trim. A
-       part trimmed at another supply must be trimmed again at the supply it runs at.
+     - Fixed by RV8: the step no longer follows the supply, so the share (0.30) holds at every code.
      - prbs_supply_drift and selftest_supply_drift at tt. The same runs at slow_cold and fast_hot (``signoff sim``
        of both benches) gave 0 errors and a pass at 1.62 and 1.98 V.
    * - CR4
@@ -196,11 +198,107 @@ mirror_stage extracted (capacitance only) unless another run is named.
        the margin to the 15 mV limit is 0.8 mV at slow_cold and 0.1 mV at ff 1.98 V 85 C high R. M9 copies more
        current than M12 takes back at the fast corners (drain voltages of M8 and M9, CLM at 0.5 um).
      - low
-     - None kept. M8 and M9 at 1 um length cut the mirror margin by 7 degrees and lifted the peaking at slow_cold
-       to 1.37 dB on the schematic, too close to 1.5 dB once extracted.
-     - trimmed_level at the three corners, ``runs/crossings/trim_window.txt``.
+     - None kept in that design. M8 and M9 at 1 um length cut the mirror margin by 7 degrees and lifted the
+       peaking at slow_cold to 1.37 dB on the schematic. Since RV8 the codes found over 40 samples are 11 to 15 at
+       slow_cold and 1 to 4 at fast_hot, with the trimmed level within 7.4 mV everywhere.
+     - trimmed_level at the three corners, ``runs/crossings/results.txt`` (release) and
+       ``runs/crossings/trim_window.txt`` (before it).
    * - CR5
      - The span row misses at every corner, and the changed plan did not say so.
      - low
      - The row stays out of reach, with its figure, in ``signoff/pending``.
      - trim_span.
+   * - RV8
+     - The trim range was spent on the supply. At code 0 the level was 0.451 of the supply and the step followed
+       the supply, so the codes that reached 0.9 V were about 14.5, 6.6 and 0 at slow_cold, tt and fast_hot, and
+       the binary code 7 to 8 summed fifteen unit errors (17.8 mV worst of 40 at fast_hot).
+     - high
+     - Fixed. ``reference`` (a bandgap on the kit's PNP) gives vref, the converter turns it into unit and offset
+       currents on the load's poly, so the step and 0.70 of the level no longer follow the supply or the resistor
+       corner, and the 15 units are unary behind a thermometer decoder. The supply share is 0.30.
+     - trim_step_mismatch (met, 14.58 mV worst of 40 at fast_hot, limit 16), trim_step, trimmed_level and
+       trimmed_level_low_supply, ``runs/crossings``. Codes found: 6 to 9 at tt, 11 to 15 at slow_cold, 1 to 4 at
+       fast_hot over 40 samples. trim_span stays out of reach (197 mV at slow_cold).
+   * - RV9
+     - The trim search read ``out`` with an ideal meter while ``out`` was listed as a pin. 0.5 pF on ``out``
+       cuts the bandwidth at tt to 71.5 MHz.
+     - high
+     - Fixed. ``monitor`` joins ``out`` to the pin ``mon`` while ``mon_en`` is high. Every bench that needs a
+       trimmed part runs ``benches/trim_search.inc``: ``mon_en`` high, a 10 MOhm meter and 2 pF of pad on
+       ``mon``, the code nearest 0.9 V kept, ``mon_en`` low. The off switch loads ``out`` in every other bench.
+     - ``trim``, ``ac``, ``loop``, ``mirror``, ``noise``, ``inject``, ``prbs``, ``selftest``, ``startup`` and the
+       block benches of rgc_input and mirror_stage; TR1.
+   * - RV10
+     - ``ac``, ``loop``, ``mirror`` and ``noise`` judged an untrimmed part at code 6.
+     - medium
+     - Fixed. Those benches, ``inject`` and the block benches search the code first and take every figure at
+       it. The ``model`` bench fits and runs the model at the code that the ``ac`` deck found.
+     - The same benches; the codes appear as trim_code in every run.
+   * - RV12
+     - Thin margins: DC transimpedance 1.62 dB over its limit at fast_hot (0.87 dB at ss 1.62 V -40 C low R), RGC
+       loop margin 8.7 degrees at tt (6.4 at ff 1.98 V 85 C high R), M6 19.8 mV from saturation at slow_cold.
+     - medium
+     - Partly fixed. R_eq rose to 4.25 kOhm, which gives 70.16 dBOhm at fast_hot (2.16 dB). At the low-resistor
+       crossings 2 dB would need about 8% more R_eq, which puts injector code 4 within about 12 mV of vthh at
+       slow_cold, so it waits for the window of the self-test to be placed anew. The loop margin (53.7 degrees at
+       tt) and M6 (19.8 mV) are set inside rgc_input, which this release does not change; both still miss the
+       aim at the crossings named.
+     - zt_dc, loop_pm, saturation_margin; ``runs/crossings/results.txt``.
+   * - TR1
+     - The monitor switch was a transmission gate with its bodies on the rails. At 1.62 V, -40 C both devices are
+       off around 0.9 V, the meter read ``mon`` 42 mV low, the search picked code 15 and the trimmed level was
+       +25.7 mV at slow_cold (+44.3 mV worst of 40).
+     - high
+     - One NMOS 16/0.15 in its own p-well with the body on ``mon``. The pad must not be driven above ``out``.
+     - ``trim`` (trim_residual_mv against level_error_mv: ``mon`` 0.34 to 0.75 mV below ``out``), trimmed_level.
+   * - TR2
+     - The reference had stable low-current states with its start-up released: supply ramps of 3 us to 1 ms left
+       vref at 28 to 55 mV, and operating points from a low starting guess stuck in 22 of 240 cases.
+     - high
+     - The start-up senses whether the amplifier's pair conducts and pulls the amplifier output down until it
+       does, and the PNP bases sit about 0.1 V above vss, which keeps the pair on near the working point.
+     - The own row ref_start (100 us ramp, 40 samples, every corner) and ``runs/crossings`` (ramps of 100 us and
+       1 ms).
+   * - TR3
+     - The injector, the reference's amplifier and start-up and the DAC's amplifier take their bias from the
+       ``iref`` pin, so the injector's current follows it one to one.
+     - medium
+     - None for the injector: its current is meant to be absolute, from the bias reference of the
+       specification, and injector_zt measures the transimpedance through it. The reference and the DAC use
+       ``iref`` only to bias their amplifiers: ``iref`` at 8 and 12 uA moves vref by -0.08 and +0.07 mV and the
+       level at code 6 by -0.86 and +0.83 mV at tt (schematic).
+     - injector_zt.
+   * - TR4
+     - The reference amplifier's tail left saturation (-36 mV at tt, -90 mV at 85 C), because the PNP emitters
+       sat at 0.59 V at 85 C, too low for an NMOS pair.
+     - medium
+     - The PNP bases sit on a resistor segment to vss, which lifts the emitters by about 0.1 V. The offset
+       leg's follower is wider.
+     - ``ref_loop`` and ``ref_start`` at every corner.
+   * - TR5
+     - 2 dB of transimpedance margin missed at ssl, fhls and fast_hot (68.78 to 69.71 dBOhm).
+     - medium
+     - See RV12: 2 dB at the three corners, not at the low-resistor crossings.
+     - zt_dc; ``runs/crossings/results.txt``.
+   * - TR6
+     - The level window of the plan used the tt span, and over 40 samples the span fell to 187.4 mV at slow_cold.
+     - low
+     - The step was raised slightly (span 197 mV at slow_cold). Over 40 samples the trimmed level holds within
+       7.4 mV at the corners, with the codes 11 to 15 at slow_cold and 1 to 4 at fast_hot.
+     - trimmed_level; ``runs/crossings``.
+   * - TR7
+     - The plan quoted noise at code 6, while it rises with the code (129 nA at ff 1.62 V 85 C low R at code 13).
+     - low
+     - Every noise figure is now taken at the trimmed code.
+     - noise; ``runs/crossings/results.txt``.
+   * - TR8
+     - The plan's power budget was wrong: the static current at tt rose by 90 uA, not 52.
+     - low
+     - Restated from ``prbs``: 0.901 mW at tt against 0.807 mW before.
+     - supply_power.
+   * - TR9
+     - The RGC loop margin at ff 1.98 V 85 C high R stays near 53 degrees on the schematic, so the extracted
+       figure misses the 8 degree aim there.
+     - low
+     - Not fixed; see RV12.
+     - ``runs/crossings/results.txt``.

@@ -11,12 +11,12 @@ and a 3-bit current injector lets an on-chip sequencer test the whole chain from
    pd  ------+---->[ rgc_input ]--n1-->[ mirror_stage ]--out--+-->[ window_comparator ]--> data
              |      M1..M4, M6, R1      M8:M9, M10..M12,      |     2 x strongarm      --> above
              |      feedforward RGC     CC, RA || RB          |          ^ en_hi
-             |                                                |          |
-        [ injector ]<-- inj[2:0] --+              [ trim_dac ]<-- trim[3:0]
-         10 uA units               |               4-bit, vdd/R units
-                                   |
-   iref -->[ bias_dist ]--> nbias, pbias           [ selftest_seq ]<-- st, rst_n, clk
-                                                    kit cells     --> st_done, st_pass
+             |                                                +--[ monitor ]--> mon
+        [ injector ]<-- inj[2:0] --+              [ trim_dac ]<-- trim[3:0]   ^ mon_en
+         10 uA units               |               unary, vref/Rset units
+                                   |                     ^ vref
+   iref -->[ bias_dist ]--> nbias, pbias --> [ reference ]     [ selftest_seq ]<-- st, rst_n, clk
+                                               bandgap            kit cells     --> st_done, st_pass
 ```
 
 The input stage is a feedforward modified regulated cascode. M1 is a common-source booster with local feedback
@@ -25,14 +25,17 @@ whose source is the input node. M2 runs at the current density of M3 in its own 
 output sits at the level of `in`, R1 carries no DC current, and the 60 uA of M6 sets the booster current at every
 corner. The current of M3 reaches a level-shifted PMOS mirror (M8, M9, follower M10 with sink M11, compensation
 CC), and M9 copies it into a poly load (RA to vss, RB to vdd) that sets the transimpedance. M12 takes back the dark
-current of M9, so the dark level of `out` is 0.451 of the supply plus the DAC current times RA || RB. The DAC's
-unit current is vdd/(8 Rset) on the load's poly, so its step follows the supply and not the resistor corner. Light
-raises `out` by about 3.5 kOhm times the photocurrent. Every analog block is a hand-written SPICE subcircuit in
-`spice/` on nfet_01v8, pfet_01v8 and res_high_po, with junction areas, and with estimated wire loads until the
-block is drawn (rgc_input and mirror_stage are drawn). The sequencer is SystemVerilog in `rtl/`, taken through the
-kit's stock OpenROAD flow (sky130hd), and the transistors of its routed netlist are simulated with the rest. A
-Verilog-A model of the front end (`model/afe_model.va`) is fitted to the drawn blocks at each corner. The
-datasheet is `doc/datasheet.rst`.
+current of M9, so the dark level of `out` is 0.30 of the supply plus the DAC current times RA || RB. `reference`
+is a bandgap on the kit's PNP that gives `vref` (0.183 V), and the DAC's converter turns it into a fixed offset
+current and 15 unary unit currents on the load's poly, so 0.70 of the level and the step hold against the supply
+and the resistor corner. Light raises `out` by about 3.6 kOhm times the photocurrent. A test switch (`monitor`)
+joins `out` to the pin `mon` while `mon_en` is high, and the trim is read there. Every analog block is a
+hand-written SPICE subcircuit in `spice/` on nfet_01v8, pfet_01v8 and res_high_po (and the kit's vertical PNP in
+`reference`), with junction areas, and with estimated wire loads until the block is drawn (rgc_input and
+mirror_stage are drawn). The DAC's thermometer decoder is made of kit cells. The sequencer is SystemVerilog in
+`rtl/`, taken through the kit's stock OpenROAD flow (sky130hd), and the transistors of its routed netlist are
+simulated with the rest. A Verilog-A model of the front end (`model/afe_model.va`) is fitted to the drawn blocks
+at each corner. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
@@ -48,44 +51,53 @@ the netlists that Magic extracted.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| DC transimpedance (dBOhm) | at least 68 | 70.77 (70.64) | 71.65 (71.53) | 69.62 (69.48) | met |
-| -3 dB bandwidth, 1 pF photodiode (MHz) | at least 60 (stretch 90) | 286 (321) | 301 (353) | 261 (287) | met |
-| peaking (dB) | at most 1.5 | 0.04 (0.01) | 0.47 (0.88) | 0 (0) | met |
-| RGC loop phase margin, 0 and 40 uA (deg) | at least 45 | 53.7 (55.2) | 57.4 (58.0) | 59.5 (61.6) | met |
+| trim code found by the search through `mon` | | 8 (7) | 13 (13) | 2 (2) | printed |
+| DC transimpedance (dBOhm) | at least 68 | 71.22 (71.18) | 72.02 (71.96) | 70.16 (70.09) | met |
+| -3 dB bandwidth, 1 pF photodiode (MHz) | at least 60 (stretch 90) | 249 (282) | 243 (273) | 265 (294) | met |
+| peaking (dB) | at most 1.5 | 0 (0) | 0 (0) | 0.08 (0.11) | met |
+| RGC loop phase margin, 0 and 40 uA (deg) | at least 45 | 53.7 (55.2) | 57.3 (58.0) | 59.5 (61.6) | met |
 | RGC loop DC gain, the lower of 0 and 40 uA (dB) | at least 6 | 9.41 (9.42) | 10.10 (10.28) | 7.79 (7.72) | met |
-| mirror loop phase margin, 0 and 40 uA (deg) | at least 45 | 59.3 (61.4) | 59.3 (61.1) | 61.3 (63.5) | met |
-| input-referred noise, 1 kHz to 60 MHz, .noise estimate (nA) | at most 150 | 74.7 (74.8) | 69.9 (70.3) | 80.1 (80.0) | met |
+| mirror loop phase margin, 0 and 40 uA (deg) | at least 45 | 59.2 (61.4) | 59.2 (61.2) | 61.3 (63.5) | met |
+| input-referred noise, 1 kHz to 60 MHz, .noise estimate (nA) | at most 150 | 97.0 (95.2) | 96.3 (96.5) | 96.8 (96.8) | met |
 | least saturation margin, code 7 and 40 uA (mV) | at least 0 | 283 (283) | 19.8 (23.9) | 205 (205) | met |
 | PRBS7 errors at 100 Mb/s, 0 to 40 uA | 0 | 0 | 0 | 0 | met |
-| vertical eye opening (mV) | at least 60 | 138 | 145 | 122 | met |
-| supply power while receiving (mW) | at most 1.1 | 0.807 | | | met |
+| vertical eye opening (mV) | at least 60 | 145 | 154 | 128 | met |
+| supply power while receiving (mW) | at most 1.1 | 0.901 | | | met |
 | self-test from the st pin | passes | passes | passes | passes | met |
-| level after trim, 40 mismatch samples (mV) | within 15 of 0.9 V | -6.6 to 6.0 | -14.2 to 5.2 | -7.1 to 8.4 | met |
-| level after trim, ff at 1.62 V 85 C, 40 samples (mV) | within 15 of 0.9 V | | | -5.9 to 5.8 | met |
-| level before trim, 40 mismatch samples (mV) | printed | -24 to 2 | -126 to -95 | 79 to 103 | printed |
-| trim DAC span (mV) | at least 240 | 214 | 189 | 237 | not met, pending |
-| largest trim DAC step (mV) | at most 16 | 14.3 | 12.6 | 15.8 | met |
-| largest trim DAC step, 40 mismatch samples (mV) | at most 16 | | | 15.7 to 17.8 | not met, pending |
-| trim DAC loop phase margin, codes 0 and 15 (deg) | at least 45 | 78.6 | 76.4 | 80.0 | met |
-| trim DAC output 4 us after the supply ramp, code 15 (mV) | within 1 | -0.06 | -0.28 | -0.02 | met |
-| injector transimpedance against the photodiode (%) | within 5 | -0.41 | -0.99 | -0.40 | met |
+| level after trim, 40 mismatch samples (mV) | within 15 of 0.9 V | -6.2 to 5.2 | -5.7 to 7.4 | -6.4 to 5.7 | met |
+| level after trim, ff at 1.62 V 85 C, 40 samples (mV) | within 15 of 0.9 V | | | -6.1 to 7.1 | met |
+| level before trim (code 7), 40 mismatch samples (mV) | printed | -27 to 9 | -100 to -59 | 47 to 80 | printed |
+| trim DAC span (mV) | at least 240 | 203 | 197 | 205 | not met, out of reach, pending |
+| largest trim DAC step (mV) | at most 16 | 13.56 | 13.18 | 13.71 | met |
+| largest trim DAC step, 40 mismatch samples (mV) | at most 16 | 13.39 to 14.49 | 13.07 to 14.28 | 13.51 to 14.58 | met |
+| trim DAC loop phase margin, codes 0 and 15 (deg) | at least 45 | 75.5 | 74.1 | 76.6 | met |
+| trim DAC output 4 us after the supply ramp, code 15 (mV) | within 1 | -0.10 | -0.49 | -0.02 | met |
+| reference loop phase margin (deg) | at least 45 | 68.2 | 57.7 | 73.6 | met |
+| vref 20 us after a 100 us supply ramp, 40 samples (mV) | within 1 | within 0.0005 | within 0.0005 | within 0.0005 | met |
+| injector transimpedance against the photodiode (%) | within 5 | -0.41 | -0.99 | -0.41 | met |
 | PRBS7 errors, trimmed at 1.8 V, supply at 1.62 V and 1.98 V | 0 | 0 and 0 | | | met |
 | self-test, trimmed at 1.8 V, supply at 1.62 V and 1.98 V | passes | passes at both | | | met |
-| start-up, distance from the trimmed operating point 3 us after the supply ramp (mV) | at most 2 | 0.14 | 0.36 | 0.15 | met |
+| start-up, distance from the trimmed operating point 3 us after the supply ramp (mV) | at most 2 | 0.26 | 0.35 | 0.18 | met |
 | start-up, `data` in the dark | stays low | low | low | low | met |
-| model bandwidth against the extracted core (%) | within 10 | 5.7 | 5.7 | 3.9 | met |
-| model DC transimpedance against the extracted core (%) | printed | 0.71 | 0.65 | 0.94 | printed |
+| model bandwidth against the extracted core (%) | within 10 | -3.1 | -1.3 | -1.2 | met |
+| model DC transimpedance against the extracted core (%) | printed | -1.13 | -1.24 | -0.89 | printed |
 | sequencer bench failures (87 checks, nine cases) | 0 | 0 | | | met |
 | unknown outputs after reset, RTL and routed netlist | 0 | 0 | | | met |
 | sequencer routing violations | 0 | 0 | | | met |
 | sequencer setup and hold slack, slow corner, 5% derate (ns) | at least 0 | 0.36 and 0.64 | | | met |
 | sequencer setup and hold slack, fast corner, 5% derate (ns) | at least 0 | 1.04 and 0.16 | | | met |
 
+The trim search of every bench reads `mon` through the test switch, so the code of the schematic run (in
+parentheses) can differ from that of the extracted one. The benches at the crossings of supply, transistor and
+resistor corners are recorded in `runs/crossings/results.txt`. Every row holds there but the span and the
+self-test at ff 1.98 V 85 C high R, where the transimpedance lies at the top of the self-test's window
+(`signoff/pending`).
+
 ![PRBS7 eye at tt](doc/plots/eye_tt.png)
 
 The eye above is from `make plots` (the `prbs` bench at tt in the run of the Results, core extracted), and `make
 eye` draws the same from a `signoff sim` of that bench. The
-comparator's error at the decision instant, in the direction of a wrong decision, is 4.5, 3.5 and 4.7 mV at tt,
+comparator's error at the decision instant, in the direction of a wrong decision, is 2.4, 1.8 and 4.5 mV at tt,
 slow_cold and fast_hot (`prbs`, kick_decision_mv, same run). The model rows come from the `model` bench, which
 fits the Verilog-A model to the drawn blocks at each corner and runs it against the `ac` deck on the extracted
 core. The sequencer rows come from the `seq` bench (the RTL in Icarus through d_cosim, around the Verilog-A front
@@ -107,13 +119,14 @@ bench (the stock OpenROAD flow at 10 ns, timed at the kit's slow and fast corner
 | st, rst_n | in | self-test start (tester pin) and reset |
 | data | out | sliced data, valid after the rising clock edge |
 | st_done, st_pass | out | self-test finished and its result |
-| out | analog out | transimpedance output, for observation |
+| mon | analog out | the transimpedance output `out` through the test switch, for the trim; open or on vss otherwise, never driven above `out` |
+| mon_en | in | closes the test switch while high; low in operation |
 
-The trim is found at 1.8 V, where every corner lands on a code from 6 to 8. The dark level then follows 0.53 of
-any later supply change, so vthm and vthh must follow 0.53 of the same change (for example from a divider between
-the supply and a reference). With fixed thresholds a part trimmed at 1.8 V makes errors at 1.98 V. The share
-depends on the code (about 0.48 at code 0 and 0.61 at code 15), so a part trimmed at another supply must be
-trimmed again at the supply it runs at. The photodiode must be dark during self-test. The self-test passes a transimpedance from
+The tester trims the part with the photodiode dark and `rst_n` low: it raises `mon_en`, reads `mon` with a DC
+meter at every code, keeps the code nearest 0.9 V and lowers `mon_en` again. Every bench that needs a trimmed part
+does the same (`benches/trim_search.inc`). The dark level then follows 0.30 of any later supply change at every
+code, so vthm and vthh must follow 0.30 of the same change (for example from a divider between the supply and a
+reference). The photodiode must be dark during self-test. The self-test passes a transimpedance from
 2.64 kOhm to 4.6 kOhm, which lies above the 68 dBOhm limit (2.51 kOhm).
 
 ## Self-test
@@ -137,7 +150,7 @@ device generators by hand and writes one GDS for each block into `build/layout`.
 plots below.
 
 In mirror_stage, M8 and M9 share one row of ten fingers in the order D 9 8 8 9 9 8 8 9 D, with the dummies (D)
-shorted to `out`. M10 sits in a deep n-well ring on vdd, with its own p-well ring on `g`. The n-well ring of the
+shorted to `out`. RA (1.41/25.15 um) and RB (two halves of 1.41/30.16 um) lie in rows at the foot of the cell. M10 sits in a deep n-well ring on vdd, with its own p-well ring on `g`. The n-well ring of the
 mirror row is on vdd, and every other ring is on vss.
 
 ![mirror_stage layout](doc/plots/mirror_stage_layout.png)
@@ -156,15 +169,15 @@ Magic. The figures below come from that run.
 
 | Figure | mirror_stage | rgc_input |
 |---|---|---|
-| LVS (netgen) | 14 devices and 7 nets match uniquely | 13 devices and 9 nets match uniquely |
+| LVS (netgen) | 8 devices and 6 ports match | 6 devices and 7 ports match |
 | extracted wiring capacitance | 104 fF | 184 fF |
-| area | 1016 um2 | 859 um2 |
+| area | 1019 um2 | 859 um2 |
 | sign-off row | mirror loop phase margin | RGC loop phase margin |
-| row at tt, slow_cold, fast_hot (deg) | 60.4, 59.9, 62.3 | 52.4, 56.5, 58.2 |
+| row at tt, slow_cold, fast_hot (deg) | 60.3, 59.8, 62.3 | 52.4, 56.5, 58.2 |
 
 The layout fault of mirror_stage (one finger of M9 wired as M8) is caught by its LVS. The receiver's configuration
 plants three faults. The drain shared by two M9 fingers wired to vdd, so that M9 is drawn at half the width of M8,
-is caught by the DC transimpedance row (63.7 to 65.8 dBOhm). R1 drawn at a tenth of its length moves the model's
+is caught by the DC transimpedance row (64.2 to 66.1 dBOhm). R1 drawn at a tenth of its length moves the model's
 g1 and a0 and is caught by the RGC loop's DC gain (-31.5 to -26.8 dB). A sequencer that expects (1, 0) at
 injector code 7 is caught by the sequencer bench (4 failures). The figures come from the run of the Results.
 
