@@ -103,7 +103,7 @@ fits the Verilog-A model to the drawn blocks at each corner and runs it against 
 core. The sequencer rows come from the `seq` bench (the RTL in Icarus through d_cosim, around the Verilog-A front
 end and window models in ngspice, and a reset test of the RTL and of the routed netlist) and from the `flow`
 bench (the stock OpenROAD flow at 10 ns, timed at the kit's slow and fast corners). The whole of `.ci/run` took
-878 s on a clean clone on 8 cores, 652 s of it the receiver's rows, with the same figures as the release run.
+1309 s on a clean clone on 8 cores, 1094 s of it the receiver's rows, with the same figures as the release run.
 
 ## Pins
 
@@ -211,8 +211,8 @@ its final value and the sequencer in reset. The clock has ten rising edges befor
 `st` rises, and reset is released half a cycle after the sixth. The `startup` bench shows the way to that
 operating point: the supply ramps from 0 V in 1 us, the clock starts 20 cycles before the check at 4 us, and reset
 is released half a cycle after its sixth rising edge. It compares `out`, `nbias` and `pbias` with the operating point and checks that
-`data` stays low in the dark. In the CI run above, with eight runs side by side, a `prbs` run took 6.4 to 7.1 minutes, a `selftest` run 4.0 to
-4.7 and a `startup` run 1.6 to 1.7.
+`data` stays low in the dark. In the CI run above, with eight runs side by side, a `prbs` run took 6.4 to 8.1 minutes, a `selftest` run 4.9 to
+6.1 and a `startup` run 1.9 to 2.1 (from the times of each run's deck and log).
 
 | Folder | Contents |
 |---|---|
