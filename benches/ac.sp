@@ -10,25 +10,16 @@ iref vdd iref 10u
 ipd in 0 dc 0 ac 1
 cpd in 0 1p
 
-* static pins through their drivers
-et0 t0 0 vdd 0 0
-et1 t1 0 vdd 0 0
-et2 t2 0 vdd 0 0
-et3 t3 0 vdd 0 0
-rt0 t0 trim0 1k
-rt1 t1 trim1 1k
-rt2 t2 trim2 1k
-rt3 t3 trim3 1k
+* trim pins and monitor pin
+.include trim_pins.inc
+
+* injector pins
 vj0 j0 0 0
 vj1 j1 0 0
 vj2 j2 0 0
 rj0 j0 inj0 1k
 rj1 j1 inj1 1k
 rj2 j2 inj2 1k
-emon men 0 vdd 0 0
-rmon men mon_en 1k
-cpad mon 0 2p
-rmeter mon 0 10meg
 vthm vm 0 0.97
 vthh vh 0 1.085
 rthm vm vthm 1k

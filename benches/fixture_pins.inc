@@ -3,26 +3,15 @@ vdd vdd 0 {vdd}
 vsup sup 0 {vdd}
 rsup sup 0 1meg
 iref vdd iref 10u
-et0 t0 0 vdd 0 0
-et1 t1 0 vdd 0 0
-et2 t2 0 vdd 0 0
-et3 t3 0 vdd 0 0
-rt0 t0 trim0 1k
-rt1 t1 trim1 1k
-rt2 t2 trim2 1k
-rt3 t3 trim3 1k
+.include trim_pins.inc
+
+* injector pins
 ej0 j0 0 vdd 0 0
 ej1 j1 0 vdd 0 0
 ej2 j2 0 vdd 0 0
 rj0 j0 inj0 1k
 rj1 j1 inj1 1k
 rj2 j2 inj2 1k
-
-* monitor pin: tester's pad and dc meter, switch open
-emon men 0 vdd 0 0
-rmon men mon_en 1k
-cpad mon 0 2p
-rmeter mon 0 10meg
 
 * idle comparator load
 vthm vm 0 0.97

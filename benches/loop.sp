@@ -20,19 +20,10 @@ xinj 0 0 0 in nbias vdd 0 injector
 vi sense in dc 0 ac 0
 ii 0 in dc 0 ac 0
 
-* trim pins, monitor pin and idle comparator load
-et0 t0 0 vdd 0 0
-et1 t1 0 vdd 0 0
-et2 t2 0 vdd 0 0
-et3 t3 0 vdd 0 0
-rt0 t0 trim0 1k
-rt1 t1 trim1 1k
-rt2 t2 trim2 1k
-rt3 t3 trim3 1k
-emon men 0 vdd 0 0
-rmon men mon_en 1k
-cpad mon 0 2p
-rmeter mon 0 10meg
+* trim pins and monitor pin
+.include trim_pins.inc
+
+* idle comparator load
 vthm vm 0 0.97
 vthh vh 0 1.085
 rthm vm vthm 1k

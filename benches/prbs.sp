@@ -32,19 +32,10 @@ rst stp st 1k
 vrst rstp 0 dc 0 pwl(0 0 {t_release} 0 {t_release + 100p} {vdd})
 rrst rstp rst_n 1k
 
-* trim pins follow the supply
-emon men 0 vdd 0 0
-rmon men mon_en 1k
-cpad mon 0 2p
-rmeter mon 0 10meg
-et0 t0 0 vdd 0 0
-et1 t1 0 vdd 0 0
-et2 t2 0 vdd 0 0
-et3 t3 0 vdd 0 0
-rt0 t0 trim0 1k
-rt1 t1 trim1 1k
-rt2 t2 trim2 1k
-rt3 t3 trim3 1k
+* trim pins and monitor pin
+.include trim_pins.inc
+
+* timing and supply for .control
 vsup sup 0 {vdd}
 vtstart tstart 0 {t_start}
 vtend tend 0 {t_end}

@@ -609,7 +609,7 @@ Trim search in every bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``benches/trim_search.inc`` holds the tester's search in a ``.control`` section of its own, which ngspice runs
-before the deck's. The 16 operating points of the search came before every other analysis, so ngspice numbered the
+before the deck's, and ``benches/trim_pins.inc`` the drivers, pad and meter that it steps and reads. The 16 operating points of the search came before every other analysis, so ngspice numbered the
 later plots differently, and decks that named ``ac1`` or ``noise1`` failed. The decks now keep the name of the
 current plot after each analysis. Vectors made by ``let`` after the search belonged to its last operating-point
 plot and were gone after the next analysis, so the loop benches keep their accumulators in the constants plot.
