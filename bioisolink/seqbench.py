@@ -29,28 +29,33 @@ EDGE = 100e-12
 # window of the two latches
 DARK_LEVEL = 0.9
 VTHM = 0.97
-VTHH = 1.085
+VTHH = 0.935
 INJECTOR_STEP = 10e-6
 NOMINAL_ZT = 3.5e3
 TRIM_TOLERANCE = 15e-3
 TRIM_CODES = 16
 
 # sequencer rule
-CODES = (0, 4, 7)
-EXPECTED = {0: (0, 0), 4: (1, 0), 7: (1, 1)}
+CODES = (0, 2, 4)
+# (data, above) per code, None where the sequencer does not read the latch
+EXPECTED = {0: (0, 0), 2: (None, 1), 4: (1, 1)}
+HOLD_CODE = 4
 SETTLE = 16
 SAMPLES = 4
 DWELL = SETTLE + SAMPLES
-DONE_CYCLES = 2 + 1 + len(CODES) * DWELL
+START_CYCLES = 2 + 1
+DONE_CYCLES = START_CYCLES + len(CODES) * DWELL
 CLEAR_CYCLES = 3
 
 # tester timeline, with every change half a cycle away from a rising clock edge
+TAIL_CYCLES = 8
 T_RELEASE = 3 * PERIOD
+T_MONITOR = 4 * PERIOD
 T_START = 6 * PERIOD
 T_MIDRUN = 36 * PERIOD
 T_RESET_END = 40 * PERIOD
+T_HOLD_END = T_START + (DONE_CYCLES + TAIL_CYCLES) * PERIOD
 T_NEVER = 1.0
-TAIL_CYCLES = 8
 
 # The bridges and d_cosim delay every output by about 2 ns, so outputs are read 4 ns after a reset edge.
 OUTPUT_DELAY = 4e-9
@@ -74,8 +79,10 @@ class Case:
     zt: float = NOMINAL_ZT
     stuck_data: int = -1
     stuck_above: int = -1
+    dead_bit: int = -1
     drop: bool = False
     reset: bool = False
+    hold: bool = False
 
     @property
     def part(self):
@@ -94,19 +101,25 @@ class Check:
             self.ok = self.expected == self.seen
 
 
-# The window passes 2.64 to 4.6 kOhm. The outer parts miss it by a fifth or more, and get their transimpedance by
-# scaling the mirror gain beta of the model's typical fit, as a mirror drawn at the wrong width would, so that
-# the dark level and its trim stay those of a good part.
+# The window has no upper edge. Its lower edge is 1.75 kOhm, where code 4 reaches vthm and code 2 reaches vthh.
+# zt_low lies far enough below it that out at code 2 stays clear of vthh, so its pair there is known. The two outer parts get their transimpedance by scaling the mirror gain beta of the model's
+# typical fit, as a mirror drawn at the wrong width would, so that the dark level and its trim stay those of a
+# good part. A dead injector bit is tied low at the model's pin. No code of the sequence sets bit 0, so a part
+# with bit 0 dead passes.
 CASES = (
     Case("good"),
-    Case("zt_low", zt=2.1e3),
+    Case("zt_low", zt=0.9e3),
     Case("zt_high", zt=5.6e3),
     Case("data_stuck_0", stuck_data=0),
     Case("data_stuck_1", stuck_data=1),
     Case("above_stuck_0", stuck_above=0),
     Case("above_stuck_1", stuck_above=1),
+    Case("inj_bit0_dead", dead_bit=0),
+    Case("inj_bit1_dead", dead_bit=1),
+    Case("inj_bit2_dead", dead_bit=2),
     Case("st_dropped", drop=True),
     Case("reset_midrun", reset=True),
+    Case("hold", hold=True),
 )
 
 
@@ -118,21 +131,43 @@ def window_pair(zt, code):
     return int(out > VTHM), int(out > VTHH)
 
 
+def window():
+    """(lowest, highest) transimpedance at which every latch read gives its expected decision."""
+    lowest, highest = 0.0, math.inf
+    for code, pair in EXPECTED.items():
+        for threshold, wanted in zip((VTHM, VTHH), pair):
+            # out at code 0 is the dark level whatever the transimpedance
+            if wanted is None or code == 0:
+                continue
+            edge = (threshold - DARK_LEVEL) / (code * INJECTOR_STEP)
+            if wanted:
+                lowest = max(lowest, edge)
+            else:
+                highest = min(highest, edge)
+    return lowest, highest
+
+
+def received_code(case, code):
+    """Injector code that the front end gets, with a dead bit tied low."""
+    return code if case.dead_bit < 0 else code & ~(1 << case.dead_bit)
+
+
 def expected_pairs(case):
+    """(data, above) at each code of the sequence, None for a latch that the sequencer does not read."""
     pairs = {}
     for code in CODES:
-        data, above = window_pair(case.zt, code)
+        data, above = window_pair(case.zt, received_code(case, code))
         if case.stuck_data >= 0:
             data = case.stuck_data
         if case.stuck_above >= 0:
             above = case.stuck_above
-        pairs[code] = (data, above)
+        pairs[code] = tuple(None if read is None else seen for seen, read in zip((data, above), EXPECTED[code]))
     return pairs
 
 
 def expected_result(case):
     """(st_done, st_pass) at the end of the case."""
-    if case.drop:
+    if case.drop or case.hold:
         return 0, 0
     return 1, int(expected_pairs(case) == EXPECTED)
 
@@ -196,6 +231,10 @@ def first_crossing(waves, name, after, rising=True):
     return float(times[0]) if len(times) else None
 
 
+def injector_codes(waves):
+    return sum((waves[f"v(inj{bit})"] > VDD / 2).astype(int) << bit for bit in range(3))
+
+
 def code_segments(waves, start):
     """[(code, begin, end)] of the injector from start on. Steps shorter than half a cycle are dropped."""
     time = waves["time"]
@@ -203,7 +242,7 @@ def code_segments(waves, start):
     time = time[keep]
     if len(time) < 2:
         raise SeqBenchError(f"no waveform after {start:.4g} s")
-    codes = sum((waves[f"v(inj{bit})"][keep] > VDD / 2).astype(int) << bit for bit in range(3))
+    codes = injector_codes(waves)[keep]
     changes = numpy.nonzero(numpy.diff(codes))[0] + 1
     bounds = [0, *changes.tolist(), len(time) - 1]
     segments = []
@@ -218,12 +257,14 @@ def code_segments(waves, start):
     return segments
 
 
-def sampled_pair(waves, edges, change):
-    """(data, above) on the four rising edges up to the one that ends a code, or 'mixed'."""
+def sampled_pair(waves, edges, change, read=(True, True)):
+    """(data, above) on the four rising edges up to the one that ends a code (None if not read), or 'mixed'."""
     before = edges[edges < change]
     if len(before) < SAMPLES:
         return "too few edges"
-    pairs = {(level_at(waves, "v(data)", edge), level_at(waves, "v(above)", edge)) for edge in before[-SAMPLES:]}
+    pairs = {tuple(level_at(waves, name, edge) if wanted else None
+                   for name, wanted in zip(("v(data)", "v(above)"), read))
+             for edge in before[-SAMPLES:]}
     return pairs.pop() if len(pairs) == 1 else "mixed"
 
 
@@ -254,33 +295,68 @@ def check_run(case, waves, reference):
     pairs = expected_pairs(case)
     for code in CODES:
         ends = [finish for value, _, finish in segments if value == code and finish < end]
-        seen = sampled_pair(waves, edges, ends[0]) if ends else "code not left"
+        read = tuple(bit is not None for bit in EXPECTED[code])
+        seen = sampled_pair(waves, edges, ends[0], read) if ends else "code not left"
         checks.append(Check(f"pair_{code}", pairs[code], seen))
     return checks
 
 
+def check_cleared(waves, dropped):
+    """Checks that st_done and st_pass never rose, and that the injector and latch B are off after st falls."""
+    after = waves["time"] >= dropped + (CLEAR_CYCLES + 1) * PERIOD
+    cleared = "no waveform"
+    if numpy.any(after):
+        cleared = (int(injector_codes(waves)[after].max()), int(numpy.any(waves["v(en_hi)"][after] > VDD / 2)))
+    return [
+        Check("cleared_after_drop", (0, 0), cleared),
+        Check("st_done_low", 0, int(numpy.any(waves["v(st_done)"] > VDD / 2))),
+        Check("st_pass_low", 0, int(numpy.any(waves["v(st_pass)"] > VDD / 2))),
+    ]
+
+
+def check_hold(waves):
+    """Checks of a run started with mon_en high, which must hold the injector until st falls."""
+    started = first_crossing(waves, "v(st)", 0)
+    if started is None:
+        return [Check("st_rises", "yes", "no")]
+    dropped = first_crossing(waves, "v(st)", started, rising=False)
+    if dropped is None:
+        return [Check("st_falls", "yes", "no")]
+    checks = [Check("mon_en_at_start", 1, level_at(waves, "v(mon_en)", started))]
+
+    time = waves["time"]
+    codes = injector_codes(waves)
+    edges = rising_edges(time, waves["v(clk)"], VDD / 2)
+    moved = time[(time > started) & (codes != 0)]
+    cycles = int(numpy.count_nonzero((edges > started) & (edges < moved[0]))) if len(moved) else None
+    checks.append(Check("hold_cycles", START_CYCLES, cycles))
+
+    # from the edge that leaves idle to the fall of st
+    following = edges[edges > started]
+    if len(following) < START_CYCLES:
+        return checks + [Check("hold_edges", START_CYCLES, len(following))]
+    held = (time >= following[START_CYCLES - 1] + OUTPUT_DELAY) & (time <= dropped)
+    checks.append(Check("hold_code", [HOLD_CODE], sorted(set(codes[held].tolist()))))
+    checks.append(Check("hold_en_hi_low", 0, int(numpy.any(waves["v(en_hi)"] > VDD / 2))))
+    return checks + check_cleared(waves, dropped)
+
+
 def check_case(case, waves):
-    for name in ("time", "v(clk)", "v(rst_n)", "v(st)", "v(inj0)", "v(inj1)", "v(inj2)", "v(en_hi)",
+    for name in ("time", "v(clk)", "v(rst_n)", "v(st)", "v(mon_en)", "v(inj0)", "v(inj1)", "v(inj2)", "v(en_hi)",
                  "v(data)", "v(above)", "v(st_done)", "v(st_pass)"):
         if name not in waves:
             raise SeqBenchError(f"the waveforms lack {name}")
     time = waves["time"]
-    end = float(time[-1])
+
+    if case.hold:
+        return check_hold(waves)
 
     if case.drop:
-        checks = []
         dropped = first_crossing(waves, "v(st)", 0, rising=False)
         if dropped is None:
             return [Check("st_falls", "yes", "no")]
-        checks.append(Check("running_at_drop", (4, 1), (code_at(waves, dropped),
-                                                         level_at(waves, "v(en_hi)", dropped))))
-        after = time >= dropped + (CLEAR_CYCLES + 1) * PERIOD
-        cleared = (int(max(code_at(waves, moment) for moment in time[after])),
-                   int(numpy.any(waves["v(en_hi)"][after] > VDD / 2)))
-        checks.append(Check("cleared_after_drop", (0, 0), cleared))
-        checks.append(Check("st_done_low", 0, int(numpy.any(waves["v(st_done)"] > VDD / 2))))
-        checks.append(Check("st_pass_low", 0, int(numpy.any(waves["v(st_pass)"] > VDD / 2))))
-        return checks
+        running = (code_at(waves, dropped), level_at(waves, "v(en_hi)", dropped))
+        return [Check("running_at_drop", (CODES[1], 1), running)] + check_cleared(waves, dropped)
 
     if case.reset:
         checks = []
@@ -290,7 +366,7 @@ def check_case(case, waves):
         released = first_crossing(waves, "v(rst_n)", asserted)
         if released is None:
             return [Check("rst_n_released", "yes", "no")]
-        checks.append(Check("running_at_reset", 4, code_at(waves, asserted)))
+        checks.append(Check("running_at_reset", CODES[1], code_at(waves, asserted)))
         held = (time >= asserted + OUTPUT_DELAY) & (time <= released)
         outputs = ("v(inj0)", "v(inj1)", "v(inj2)", "v(en_hi)", "v(st_done)", "v(st_pass)")
         high = [name for name in outputs if numpy.any(waves[name][held] > VDD / 2)]
@@ -388,13 +464,22 @@ def part_card(case, beta):
 def case_card(case, trim_code):
     reference = T_RESET_END if case.reset else T_START
     stop = reference + (DONE_CYCLES + TAIL_CYCLES) * PERIOD
+    drop = T_NEVER
+    if case.drop:
+        drop = T_MIDRUN
+    elif case.hold:
+        drop = T_HOLD_END
+        stop = T_HOLD_END + (CLEAR_CYCLES + TAIL_CYCLES) * PERIOD
     parameters = {
         "t_period": PERIOD, "t_edge": EDGE, "trim_code": trim_code, "t_stop": stop,
+        "vthm": VTHM, "vthh": VTHH,
         "t_release": T_RELEASE, "t_start": T_START,
         "t_reset": T_MIDRUN if case.reset else T_NEVER,
         "t_reset_end": T_RESET_END if case.reset else 2 * T_NEVER,
-        "t_drop": T_MIDRUN if case.drop else T_NEVER,
+        "t_drop": drop,
+        "t_monitor": T_MONITOR if case.hold else T_NEVER,
     }
+    parameters.update({f"inj{bit}_wired": int(bit != case.dead_bit) for bit in range(3)})
     lines = [f".param {name}={value:.6g}\n" for name, value in parameters.items()]
     lines.append(f".model window window_model stuck_data={case.stuck_data} stuck_above={case.stuck_above}\n")
     return "".join(lines)

@@ -20,9 +20,9 @@ set_input_delay -clock clk -min 0.2 [get_ports data]
 set_input_delay -clock clk -clock_fall -max 3.5 [get_ports above]
 set_input_delay -clock clk -clock_fall -min 1.2 [get_ports above]
 
-# the tester changes st and rst_n mid-cycle
-set_input_delay -clock clk -clock_fall -max 1.0 [get_ports {st rst_n}]
-set_input_delay -clock clk -clock_fall -min 0.0 [get_ports {st rst_n}]
+# the tester changes st, mon_en and rst_n mid-cycle
+set_input_delay -clock clk -clock_fall -max 1.0 [get_ports {st mon_en rst_n}]
+set_input_delay -clock clk -clock_fall -min 0.0 [get_ports {st mon_en rst_n}]
 
 # injector code and tester outputs
 set_output_delay -clock clk -max 2.0 [get_ports {inj[*] st_done st_pass}]

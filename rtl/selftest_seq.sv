@@ -2,6 +2,7 @@ module selftest_seq (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       st,
+  input  logic       mon_en,
   input  logic       data,
   input  logic       above,
   output logic [2:0] inj,
@@ -13,7 +14,8 @@ module selftest_seq (
   typedef enum logic [1:0] {
     IDLE,
     RUN,
-    DONE
+    DONE,
+    HOLD
   } state_t;
 
   typedef struct packed {
@@ -26,9 +28,10 @@ module selftest_seq (
     logic       st_pass;
   } regs_t;
 
+  // code 2 weighs bit 1 on latch B, code 4 weighs bit 2 on latch A
   localparam logic [2:0] CODE_DARK = 3'd0;
+  localparam logic [2:0] CODE_LOW  = 3'd2;
   localparam logic [2:0] CODE_MID  = 3'd4;
-  localparam logic [2:0] CODE_HIGH = 3'd7;
 
   localparam logic [4:0] SETTLE_CYCLES = 5'd16;
   localparam logic [4:0] SAMPLE_CYCLES = 5'd4;
@@ -38,31 +41,40 @@ module selftest_seq (
   localparam regs_t CLEAR = {IDLE, 5'd0, 1'b0, CODE_DARK, 1'b0, 1'b0, 1'b0};
 
   logic [1:0] st_sync;
+  logic [1:0] mon_sync;
   regs_t      regs, next;
   logic [1:0] expected;
+  logic [1:0] compared;
   logic       sample_ok;
 
-  // expected {data, above} per code
+  // expected {data, above} per code, and the latches read
+  // At code 2 out lies within the budget of vthm for some good parts, so data is not read there.
   always_comb begin
     case (regs.inj)
-      CODE_DARK: expected = 2'b00;
-      CODE_MID:  expected = 2'b10;
-      CODE_HIGH: expected = 2'b11;
-      default:   expected = 2'b00;
+      CODE_DARK: begin expected = 2'b00; compared = 2'b11; end
+      CODE_LOW:  begin expected = 2'b01; compared = 2'b01; end
+      CODE_MID:  begin expected = 2'b11; compared = 2'b11; end
+      default:   begin expected = 2'b00; compared = 2'b11; end
     endcase
   end
 
-  assign sample_ok = ({data, above} == expected);
+  assign sample_ok = ((({data, above} ^ expected) & compared) == 2'b00);
 
   always_comb begin
     next = regs;
     case (regs.state)
+      // with mon_en high the tester holds code 4 for its dc reading through mon
       IDLE: begin
-        next.state = RUN;
         next.count = '0;
         next.match = 1'b1;
-        next.inj   = CODE_DARK;
-        next.en_hi = 1'b1;
+        if (mon_sync[1]) begin
+          next.state = HOLD;
+          next.inj   = CODE_MID;
+        end else begin
+          next.state = RUN;
+          next.inj   = CODE_DARK;
+          next.en_hi = 1'b1;
+        end
       end
 
       RUN: begin
@@ -73,8 +85,8 @@ module selftest_seq (
         if (regs.count == LAST_CYCLE) begin
           next.count = '0;
           case (regs.inj)
-            CODE_DARK: next.inj = CODE_MID;
-            CODE_MID:  next.inj = CODE_HIGH;
+            CODE_DARK: next.inj = CODE_LOW;
+            CODE_LOW:  next.inj = CODE_MID;
             default: begin
               next.state   = DONE;
               next.inj     = CODE_DARK;
@@ -95,11 +107,13 @@ module selftest_seq (
   // lowering st returns to idle
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      st_sync <= 2'b00;
-      regs    <= CLEAR;
+      st_sync  <= 2'b00;
+      mon_sync <= 2'b00;
+      regs     <= CLEAR;
     end else begin
-      st_sync <= {st_sync[0], st};
-      regs    <= st_sync[1] ? next : CLEAR;
+      st_sync  <= {st_sync[0], st};
+      mon_sync <= {mon_sync[0], mon_en};
+      regs     <= st_sync[1] ? next : CLEAR;
     end
   end
 

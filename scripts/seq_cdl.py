@@ -6,7 +6,7 @@ import re
 import sys
 
 TOP = "selftest_seq"
-PORTS = ["clk", "rst_n", "st", "data", "above", "inj0", "inj1", "inj2",
+PORTS = ["clk", "rst_n", "st", "mon_en", "data", "above", "inj0", "inj1", "inj2",
          "en_hi", "st_done", "st_pass", "vdd", "vss"]
 # write_cdl names the bus bits and the supplies of the flow
 PORT_NAMES = {"inj[0]": "inj0", "inj[1]": "inj1", "inj[2]": "inj2", "VDD": "vdd", "VSS": "vss"}

@@ -13,7 +13,7 @@ SCRIPT = ROOT / "scripts" / "seq_cdl.py"
 KIT_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
              / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 SUPPLIES = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
-PORTS = "clk rst_n st data above inj0 inj1 inj2 en_hi st_done st_pass vdd vss"
+PORTS = "clk rst_n st mon_en data above inj0 inj1 inj2 en_hi st_done st_pass vdd vss"
 
 spec = importlib.util.spec_from_file_location("seq_cdl", SCRIPT)
 seq_cdl = importlib.util.module_from_spec(spec)
@@ -40,6 +40,7 @@ def test_small_netlist():
     assert statements(text) == [
         f".subckt selftest_seq {PORTS}",
         "xst_sync_0__DFF_PN0_ clknet_0_clk st rst_n vss vss vdd vdd st_sync_0 sky130_fd_sc_hd__dfrtp_1",
+        "xmon_sync_0__DFF_PN0_ clknet_0_clk mon_en rst_n vss vss vdd vdd mon_sync_0 sky130_fd_sc_hd__dfrtp_1",
         "x_054_ st_sync_0 above vss vss vdd vdd _003_ sky130_fd_sc_hd__nand2_1",
         "xoutput6 _003_ vss vss vdd vdd inj0 sky130_fd_sc_hd__buf_2",
         "xoutput7 data vss vss vdd vdd inj1 sky130_fd_sc_hd__buf_2",
@@ -51,7 +52,7 @@ def test_small_netlist():
         "xTAP_1 vss vdd sky130_fd_sc_hd__tapvpwrvgnd_1",
         ".ends selftest_seq",
     ]
-    assert "* 10 cells" in text.splitlines()
+    assert "* 11 cells" in text.splitlines()
 
 
 def test_command_writes_the_netlist(tmp_path):
@@ -66,6 +67,7 @@ def test_command_writes_the_netlist(tmp_path):
 
 @pytest.mark.parametrize("case, message", [
     ("seqcdl_missing_port.cdl", "are not those of selftest_seq"),
+    ("seqcdl_no_mon_en.cdl", "are not those of selftest_seq"),
     ("seqcdl_name_clash.cdl", r"st_sync\\\[0\\\] and st_sync_0 both become st_sync_0"),
     ("seqcdl_case_clash.cdl", "CLK and clk both become"),
     ("seqcdl_cut.cdl", "no complete .SUBCKT"),

@@ -2,14 +2,15 @@
 
 // one input and one output vector for d_cosim
 module seq_cosim (
-  input  logic [4:0] pins_in,
+  input  logic [5:0] pins_in,
   output logic [5:0] pins_out
 );
 
   selftest_seq sequencer (
-    .clk     (pins_in[4]),
-    .rst_n   (pins_in[3]),
-    .st      (pins_in[2]),
+    .clk     (pins_in[5]),
+    .rst_n   (pins_in[4]),
+    .st      (pins_in[3]),
+    .mon_en  (pins_in[2]),
     .data    (pins_in[1]),
     .above   (pins_in[0]),
     .inj     (pins_out[5:3]),

@@ -2,7 +2,7 @@
 
 module seq_reset_tb;
 
-  logic       clk, rst_n, st, data, above;
+  logic       clk, rst_n, st, mon_en, data, above;
   wire  [2:0] inj;
   wire        en_hi, st_done, st_pass;
 
@@ -27,7 +27,7 @@ module seq_reset_tb;
 
   initial begin
     // power-up with every input unknown
-    {clk, rst_n, st, data, above} = 'x;
+    {clk, rst_n, st, mon_en, data, above} = 'x;
     #20;
 
     // reset asserted while the other inputs stay unknown
@@ -38,6 +38,7 @@ module seq_reset_tb;
     for (step = 0; step < 64; step = step + 1) begin
       clk = draw();
       st = draw();
+      mon_en = draw();
       data = draw();
       above = draw();
       #5 sample("reset_drawn");
@@ -48,6 +49,7 @@ module seq_reset_tb;
     st = 1'b0;
     #5 rst_n = 1'b1;
     for (step = 0; step < 32; step = step + 1) begin
+      mon_en = draw();
       data = draw();
       above = draw();
       #5 clk = 1'b1;
