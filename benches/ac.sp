@@ -21,7 +21,7 @@ rj0 j0 inj0 1k
 rj1 j1 inj1 1k
 rj2 j2 inj2 1k
 vthm vm 0 0.97
-vthh vh 0 1.085
+vthh vh 0 0.935
 rthm vm vthm 1k
 rthh vh vthh 1k
 vclk ck 0 0

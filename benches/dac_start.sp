@@ -21,7 +21,7 @@ rmeter mon 0 10meg
 
 * idle comparator load
 vthm vm 0 0.97
-vthh vh 0 1.085
+vthh vh 0 0.935
 rthm vm vthm 1k
 rthh vh vthh 1k
 rclk 0 clk 50

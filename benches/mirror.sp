@@ -25,7 +25,7 @@ ii 0 n1 dc 0 ac 0
 
 * idle comparator load
 vthm vm 0 0.97
-vthh vh 0 1.085
+vthh vh 0 0.935
 rthm vm vthm 1k
 rthh vh vthh 1k
 rclk 0 clk 50

@@ -40,7 +40,7 @@ xmon out mon 0 vdd 0 monitor
 rmeter mon 0 10meg
 iout 0 out dc 0 ac 0
 vthm vm 0 0.97
-vthh vh 0 1.085
+vthh vh 0 0.935
 rthm vm vthm 1k
 rthh vh vthh 1k
 rclk 0 clk 50
@@ -52,7 +52,7 @@ cout out 0 30f
 vwc wcin 0 dc 0.9 ac 0
 xwcl wcin vthml vthhl 0 0 datal abovel vdd 0 window_comparator
 vthml vthml 0 0.97
-vthhl vthhl 0 1.085
+vthhl vthhl 0 0.935
 
 .control
 set wr_singlescale

@@ -23,7 +23,7 @@ ii 0 drive dc 0 ac 0
 * trim code 0 and idle comparator load
 vt0 t0 0 0
 vthm vm 0 0.97
-vthh vh 0 1.085
+vthh vh 0 0.935
 rthm vm vthm 1k
 rthh vh vthh 1k
 rclk 0 clk 50

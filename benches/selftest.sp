@@ -23,7 +23,7 @@ rclk ck clk 50
 
 * thresholds follow 0.30 of any supply change after trim
 vthm vm 0 {0.97 + 0.30*(vdd - vtrim)}
-vthh vh 0 {1.085 + 0.30*(vdd - vtrim)}
+vthh vh 0 {0.935 + 0.30*(vdd - vtrim)}
 rthm vm vthm 1k
 rthh vh vthh 1k
 

@@ -22,7 +22,7 @@ rclk ck clk 50
 
 * thresholds
 vthm vm 0 0.97
-vthh vh 0 1.085
+vthh vh 0 0.935
 rthm vm vthm 1k
 rthh vh vthh 1k
 

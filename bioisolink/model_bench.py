@@ -143,7 +143,7 @@ def model_deck(osdi, cards, code):
     """Model in the ac bench's fixture: 1 pF photodiode, the core's trim code, comparator and 30 fF on out."""
     lines = ["vdd vdd 0 {vdd}",
              "vthm vm 0 0.97",
-             "vthh vh 0 1.085",
+             "vthh vh 0 0.935",
              "rthm vm vthm 1k",
              "rthh vh vthh 1k",
              "rclk 0 clk 50",

@@ -3,7 +3,8 @@
 The sequencer changes the injector code on the clock edge of its last sample. Its four samples of a code read
 latch A's decisions on the four rising edges before that edge, and latch B's decisions on the first rise of
 its delayed clock after each of them. A margin is out minus the latch's copied threshold at such an instant,
-signed so that it is positive where the latch must read 1 and negated where it must read 0.
+signed so that it is positive where the latch must read 1 and negated where it must read 0. A latch that the
+sequencer does not read at a code gets no margin there.
 """
 
 import argparse
@@ -21,7 +22,8 @@ REF_B = "v(xdut.xcomparator.xlatchb.ref)"
 INJECTOR = ("v(xdut.inj0)", "v(xdut.inj1)", "v(xdut.inj2)")
 
 SAMPLES = 4
-EXPECTED = {0: (0, 0), 4: (1, 0), 7: (1, 1)}
+# (data, above) per code, None where the sequencer does not read the latch
+EXPECTED = {0: (0, 0), 2: (None, 1), 4: (1, 1)}
 
 
 def codes(waves, times, vdd):
@@ -64,8 +66,10 @@ def margins(waves, vdd):
             level_b = numpy.interp(fired[0], time, waves[OUT]) - numpy.interp(fired[0], time, waves[REF_B])
             worst_a.append(level_a if data else -level_a)
             worst_b.append(level_b if above else -level_b)
-        result[f"margin_a{code}_mv"] = 1e3 * min(worst_a)
-        result[f"margin_b{code}_mv"] = 1e3 * min(worst_b)
+        if data is not None:
+            result[f"margin_a{code}_mv"] = 1e3 * min(worst_a)
+        if above is not None:
+            result[f"margin_b{code}_mv"] = 1e3 * min(worst_b)
     return result
 
 

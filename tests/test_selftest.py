@@ -21,9 +21,9 @@ STEP = 50e-12
 CYCLES = 80
 
 # codes as the sequencer steps them: the edge index on which each code ends
-ENDS = {0: 30, 4: 50, 7: 70}
-LEVELS = {0: 0.90, 4: 1.03, 7: 1.12}
-REF_A, REF_B = 0.97, 1.085
+ENDS = {0: 30, 2: 50, 4: 70}
+LEVELS = {0: 0.90, 2: 0.975, 4: 1.05}
+REF_A, REF_B = 0.97, 0.935
 BUMP_WIDTH = 100e-12
 
 
@@ -92,8 +92,9 @@ def measure(folder, columns):
 
 def test_clean_run(tmp_path):
     result = measure(tmp_path, waveforms())
-    expected = {"margin_a0_mv": 70.0, "margin_b0_mv": 185.0, "margin_a4_mv": 60.0, "margin_b4_mv": 55.0,
-                "margin_a7_mv": 150.0, "margin_b7_mv": 35.0}
+    # latch A is not read at code 2
+    expected = {"margin_a0_mv": 70.0, "margin_b0_mv": 35.0, "margin_b2_mv": 40.0, "margin_a4_mv": 80.0,
+                "margin_b4_mv": 115.0}
     assert set(result) == set(expected)
     for name, value in expected.items():
         assert result[name] == pytest.approx(value, abs=0.01), name
@@ -101,8 +102,7 @@ def test_clean_run(tmp_path):
 
 @pytest.mark.parametrize("code, height, name, expected", [
     (0, 0.020, "margin_a0_mv", 50.0),
-    (4, -0.020, "margin_a4_mv", 40.0),
-    (7, -0.020, "margin_a7_mv", 130.0),
+    (4, -0.020, "margin_a4_mv", 60.0),
 ])
 def test_sign_follows_the_expected_decision(tmp_path, code, height, name, expected):
     # a bump towards the threshold eats margin whichever way the latch must read
@@ -111,27 +111,28 @@ def test_sign_follows_the_expected_decision(tmp_path, code, height, name, expect
 
 
 def test_bump_away_from_the_threshold_leaves_the_margin(tmp_path):
-    result = measure(tmp_path, waveforms(out_bumps={rising(ENDS[0] - 2): -0.020, rising(ENDS[7] - 2): 0.020}))
+    result = measure(tmp_path, waveforms(out_bumps={rising(ENDS[0] - 2): -0.020, rising(ENDS[4] - 2): 0.020}))
     assert result["margin_a0_mv"] == pytest.approx(70.0, abs=0.01)
-    assert result["margin_a7_mv"] == pytest.approx(150.0, abs=0.01)
+    assert result["margin_a4_mv"] == pytest.approx(80.0, abs=0.01)
 
 
 def test_reference_enters_with_its_sign(tmp_path):
     result = measure(tmp_path, waveforms(ref_a_bumps={rising(ENDS[4] - 1): 0.010},
-                                         ref_b_bumps={fired_b(ENDS[4] - 1): -0.015}))
-    assert result["margin_a4_mv"] == pytest.approx(50.0, abs=0.01)
-    assert result["margin_b4_mv"] == pytest.approx(40.0, abs=0.01)
+                                         ref_b_bumps={fired_b(ENDS[4] - 1): 0.015, fired_b(ENDS[0] - 1): -0.015}))
+    assert result["margin_a4_mv"] == pytest.approx(70.0, abs=0.01)
+    assert result["margin_b4_mv"] == pytest.approx(100.0, abs=0.01)
+    assert result["margin_b0_mv"] == pytest.approx(20.0, abs=0.01)
 
 
 # worst cases in either order
 
 @pytest.mark.parametrize("early, late", [(0.004, 0.009), (0.009, 0.004)])
 def test_takes_the_smallest_of_the_samples(tmp_path, early, late):
-    end = ENDS[7]
+    end = ENDS[4]
     result = measure(tmp_path, waveforms(out_bumps={rising(end - 4): -early, rising(end - 1): -late,
                                                     fired_b(end - 4): -late, fired_b(end - 1): -early}))
-    assert result["margin_a7_mv"] == pytest.approx(141.0, abs=0.01)
-    assert result["margin_b7_mv"] == pytest.approx(26.0, abs=0.01)
+    assert result["margin_a4_mv"] == pytest.approx(71.0, abs=0.01)
+    assert result["margin_b4_mv"] == pytest.approx(106.0, abs=0.01)
 
 
 @pytest.mark.parametrize("moment", [
@@ -142,16 +143,16 @@ def test_takes_the_smallest_of_the_samples(tmp_path, early, late):
 def test_instants_outside_the_samples_are_left_out(tmp_path, moment):
     # the fifth edge back, the edge that changes the code, and a falling edge
     result = measure(tmp_path, waveforms(out_bumps={moment: -0.030}))
-    assert result["margin_a4_mv"] == pytest.approx(60.0, abs=0.01)
+    assert result["margin_a4_mv"] == pytest.approx(80.0, abs=0.01)
 
 
 def test_latch_b_reads_on_its_own_clock(tmp_path):
     # a dip on latch B's instant moves only its margin, and one on latch A's edge only A's
-    result = measure(tmp_path, waveforms(out_bumps={fired_b(ENDS[7] - 3): -0.012, rising(ENDS[4] - 3): -0.007}))
-    assert result["margin_b7_mv"] == pytest.approx(23.0, abs=0.01)
-    assert result["margin_a7_mv"] == pytest.approx(150.0, abs=0.01)
-    assert result["margin_a4_mv"] == pytest.approx(53.0, abs=0.01)
-    assert result["margin_b4_mv"] == pytest.approx(55.0, abs=0.01)
+    result = measure(tmp_path, waveforms(out_bumps={fired_b(ENDS[2] - 3): -0.012, rising(ENDS[4] - 3): -0.007}))
+    assert result["margin_b2_mv"] == pytest.approx(28.0, abs=0.01)
+    assert result["margin_b0_mv"] == pytest.approx(35.0, abs=0.01)
+    assert result["margin_a4_mv"] == pytest.approx(73.0, abs=0.01)
+    assert result["margin_b4_mv"] == pytest.approx(115.0, abs=0.01)
 
 
 # missing and garbled inputs
@@ -164,8 +165,8 @@ def test_missing_column(tmp_path):
 
 
 def test_sequence_that_stops_is_refused(tmp_path):
-    with pytest.raises(eye.EyeError, match="never leaves code 7"):
-        measure(tmp_path, waveforms(ends={0: 30, 4: 50, 7: 200}))
+    with pytest.raises(eye.EyeError, match="never leaves code 4"):
+        measure(tmp_path, waveforms(ends={0: 30, 2: 50, 4: 200}))
 
 
 def test_idle_latch_b_is_refused(tmp_path):
@@ -190,8 +191,8 @@ def test_cli_prints_figures(tmp_path):
     result = run_cli("--waves", str(waves), "--vdd", "1.8")
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert len(figures) == 6
-    assert float(figures["margin_b7_mv"]) == pytest.approx(35.0, abs=0.01)
+    assert len(figures) == 5
+    assert float(figures["margin_b2_mv"]) == pytest.approx(40.0, abs=0.01)
 
 
 @pytest.mark.parametrize("name, message", [
