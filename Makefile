@@ -8,7 +8,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 include Makefile.seq
 
-.PHONY: all deps gmid stimulus eye layout layout-plot plots selftest-mismatch model-prbs test pytest signoff clean
+.PHONY: all deps gmid stimulus eye layout layout-plot plots selftest-mismatch model-prbs selftest-coverage test pytest signoff clean
 
 all: seq stimulus
 
@@ -48,15 +48,19 @@ plots: layout-plot
 	$(PYTHON) -m bioisolink.plot eye build/signoff/bioisolink/spec/prbs/tt/prbs.txt \
 		--stimulus benches/prbs7.inc --vdd 1.8 --out doc/plots/eye_tt.png
 
-MISMATCH := runs/selftest_mismatch/fast_hot.toml
+MISMATCH := runs/selftest_mismatch/selftest_mismatch.toml
 MISMATCH_RUN := $(SIGNOFF) sim --out build/selftest_mismatch $(MISMATCH) selftest
+MISMATCH_CORNERS := fast_hot ff_high_rc ss_low_rc
 
-# a failing sample makes signoff exit non-zero, and the record must still be written
+# a failing sample makes signoff exit non-zero, and the records must still be written
 selftest-mismatch: deps layout
 	-$(MISMATCH_RUN) > build/selftest_mismatch.log 2>&1
-	$(PYTHON) -m bioisolink.samples build/selftest_mismatch/spec/values.csv --corner fast_hot --samples 40 \
-		--row selftest --min 1 --command "make selftest-mismatch ($(MISMATCH_RUN))" > build/selftest_mismatch.txt
-	cp build/selftest_mismatch.txt runs/selftest_mismatch/fast_hot.txt
+	for corner in $(MISMATCH_CORNERS); do \
+		$(PYTHON) -m bioisolink.samples build/selftest_mismatch/spec/values.csv --corner $$corner --samples 40 \
+			--row selftest --min 1 --command "make selftest-mismatch ($(MISMATCH_RUN))" \
+			> build/selftest_mismatch_$$corner.txt || exit 1; \
+		cp build/selftest_mismatch_$$corner.txt runs/selftest_mismatch/$$corner.txt; \
+	done
 
 MODEL_PRBS_RUN := $(SIGNOFF) sim --out build/model_prbs runs/model_prbs/model_prbs.toml model_prbs
 
@@ -65,21 +69,38 @@ model-prbs: deps layout
 	-$(MODEL_PRBS_RUN) > build/model_prbs.log 2>&1
 	{ echo "make model-prbs ($(MODEL_PRBS_RUN))"; echo; cat build/model_prbs.log; } > runs/model_prbs/results.txt
 
+COVERAGE_RUN := $(SIGNOFF) run -v runs/selftest_coverage/coverage.toml
+
+# a fault that goes uncaught fails the verdict, and the record is kept either way
+selftest-coverage: deps layout
+	-$(COVERAGE_RUN) > build/selftest_coverage.log 2>&1
+	{ echo "make selftest-coverage ($(COVERAGE_RUN))"; echo; cat build/selftest_coverage.log; } \
+		> runs/selftest_coverage/results.txt
+
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, so the short ones use the cores that the receiver's last runs leave idle.
+# Each log is printed when every run has ended.
 signoff: build/seq/selftest_seq.spice build/prbs/prbs7.inc layout
-	@status=0; \
+	@pids=""; \
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config > build/signoff.$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	wait $$pids; \
+	status=0; \
 	for config in $(CONFIGS); do \
 		log=build/signoff.$$(basename $$config .toml).log; \
-		$(SIGNOFF) run $$config | tee $$log; \
+		cat $$log; \
 		tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \
 	echo "--- signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
 
-test: pytest signoff
+# the Python tests run beside the sign-off runs
+test:
+	$(MAKE) --no-print-directory -j 2 pytest signoff
 
 clean:
 	rm -rf build
