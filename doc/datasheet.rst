@@ -39,8 +39,9 @@ vdd, vss               supply       1.62 V to 1.98 V
 pd                     analog in    photodiode cathode (node ``in``), anode on vss
 iref                   analog in    10 uA reference current into the receiver
 vthm                   analog in    data threshold, 0.97 V at the trim supply
-vthh                   analog in    window threshold, 1.085 V at the trim supply
-mon_en                 in           closes the test switch from ``out`` to ``mon`` while high
+vthh                   analog in    self-test threshold, 0.935 V at the trim supply
+mon_en                 in           closes the test switch from ``out`` to ``mon`` while high, and makes
+                                   ``st`` hold injector code 4
 clk                    in           100 MHz sampling clock
 trim0 to trim3         in           static dark-level trim code, trim0 the least significant bit
 st                     in           self-test start, active high, may change at any time
@@ -62,10 +63,10 @@ reference current                  10 uA into ``iref``
 clock                              100 MHz, 50% duty cycle, edges of 100 ps or faster through 50 Ohm
 photodiode                         1 pF, 0 uA (dark) to 40 uA (light) at 100 Mb/s
 load on ``out``                    the window comparator, the open test switch and 30 fF
-thresholds                         ``vthm`` 0.97 V and ``vthh`` 1.085 V at the trim supply, each driven
+thresholds                         ``vthm`` 0.97 V and ``vthh`` 0.935 V at the trim supply, each driven
                                    through 1 kOhm or less, and following 0.30 of any later supply change
-``mon``                            a DC meter of 10 MOhm or more and up to 2 pF while ``mon_en`` is
-                                   high, never driven above ``out``
+``mon``                            a DC meter of 10 MOhm or more (1 GOhm or more for the transimpedance
+                                   step) and up to 2 pF while ``mon_en`` is high, never driven above ``out``
 =================================  ======================================================================
 
 Electrical characteristics
@@ -78,7 +79,9 @@ made each figure and which bench. "Extracted" is the receiver with rgc_input and
 their layout (capacitance only) and every other block as its schematic, in the sign-off run ``signoff run
 signoff/bioisolink.toml --release`` (``runs/release/result.txt``), whose figures the CI run of ``make test``
 repeats. "Model" is the Verilog-A front end fitted at each corner in the same run. Figures that name a folder of
-``runs/`` come from that record.
+``runs/`` come from that record. The injector's row and the figures of the self-test changed with the self-test's
+present sequence and come from ``signoff sim`` runs of the same benches on the same netlists
+(``runs/crossings/results.txt`` names them), which the CI run of ``make test`` repeats at the three corners.
 Rows with 40 samples give the range over 40 fixed mismatch samples.
 
 .. list-table::
@@ -199,8 +202,8 @@ Rows with 40 samples give the range over 40 fixed mismatch samples.
      - 0.75
      - mV
      - extracted, ``trim``
-   * - injector transimpedance at code 4 against the photodiode
-     - -0.99
+   * - injector transimpedance at code 4 against the photodiode, read at ``mon``
+     - -0.98
      - -0.41
      - -0.41
      - %
@@ -230,8 +233,9 @@ Rows with 40 samples give the range over 40 fixed mismatch samples.
      -
      - model, ``runs/model_prbs``
 
-The self-test passes at the three corners, and with a trim found at 1.8 V it passes at 1.62 V and 1.98 V, where
-PRBS7 also runs free of errors (``selftest``, ``prbs``, extracted). The noise figure is an estimate, because
+The self-test passes at the three corners and at every crossing of supply, transistor and resistor corners, and
+with a trim found at 1.8 V it passes at 1.62 V and 1.98 V, where PRBS7 also runs free of errors (``selftest``,
+``prbs``, extracted, and ``runs/crossings``). The noise figure is an estimate, because
 ngspice has no periodic noise analysis and its devices are silent in transient. The Q factor is set by the
 spread that intersymbol interference leaves at the decision instant, and the bit error ratio that it implies
 lies below 1e-1000 at every corner.
@@ -240,11 +244,10 @@ One row of the specification is not met. The trim span reaches 197 mV at slow_co
 fast_hot against 240 mV, because fifteen steps of at most 16 mV reach 240 mV only if every step is exactly 16 mV,
 and the step is set near 13.6 mV so that the largest step over 40 mismatch samples, a row of the project's own
 (at most 16 mV), stays under 15 mV. The trimmed level holds within 7.4 mV of 0.9 V at every corner and crossing
-over 40 samples. The self-test fails a good part at the crossing of fast transistors, 1.98 V, 85 C and high
-resistors, where the transimpedance (4.4 kOhm) lies at the top of its window (``runs/crossings/results.txt``).
+over 40 samples.
 
 The sequencer, through the stock OpenROAD flow at a 10 ns clock (``flow``), routes with no violation, with a worst
-setup slack of 0.36 ns and hold slack of 0.64 ns at the slow corner and 1.04 ns and 0.16 ns at the fast corner,
+setup slack of 0.35 ns and hold slack of 0.61 ns at the slow corner and 0.99 ns and 0.16 ns at the fast corner,
 each with a 5% derate. The drawn blocks take 858.8 um2 (rgc_input) and 1018.6 um2 (mirror_stage).
 
 Typical curves
@@ -269,8 +272,8 @@ Typical curves
 Thresholds
 ----------
 
-``vthm`` must lie between the dark level and the light level of ``out``, and ``vthh`` above the level that code
-4 of the injector gives and below that of code 7. The dark level follows 0.30 of any supply change after the trim,
+``vthm`` must lie between the dark level and the light level of ``out``. ``vthh`` sits 35 mV above the dark
+level, about one injector unit, where latch B can tell code 2 of the injector from code 0 in every good part. The dark level follows 0.30 of any supply change after the trim,
 at every code, so both thresholds must follow 0.30 of the same change, for example from a divider between the
 supply and a reference. The rest of the level and the trim step are referred to the on-chip bandgap and do not
 follow the supply.
@@ -298,29 +301,108 @@ tester's own pace serves. Every bench of the sign-off trims the part this way. A
 1.8 V and 27 C, to 11 to 15 at the slow corner and to 1 to 4 at the fast corner. The code is held afterwards, and
 the thresholds then follow the supply as above.
 
+Transimpedance
+~~~~~~~~~~~~~~
+
+The tester measures the transimpedance through the injector. With the trim code set, the photodiode dark and
+``rst_n`` high, raise ``mon_en`` and read ``mon`` with a DC meter of 1 GOhm or more (V0). Raise ``st``: with
+``mon_en`` high the sequencer holds injector code 4 (40 uA) from the third rising clock edge that sees ``st``,
+with latch B idle and no result. Read ``mon`` again (V4), then lower ``st`` and ``mon_en``. The transimpedance is
+(V4 - V0)/40 uA, and the part meets the 68 dBOhm limit (2.51 kOhm) if it reads 2.64 kOhm or more, which allows
+for the injector's 5% accuracy against the photodiode. Good parts read 3.68, 3.97 and 3.28 kOhm at tt, slow_cold
+and fast_hot, and 2.93 to 4.47 kOhm over the crossings (``inject``, ``runs/crossings``). A meter of only 10 MOhm
+reads the step up to 16% low at 1.62 V and -40 C, where the switch runs in weak inversion above about 1 V.
+
 Self-test
 ~~~~~~~~~
 
-With the trim code set, the photodiode dark and ``rst_n`` high, raise ``st`` and hold it. The sequencer
-synchronises ``st`` in two flops, raises ``en_hi`` to run latch B, and sets the injector to codes 0, 4 and 7
-(0 uA, 40 uA and 70 uA) in turn. For each code it waits 16 cycles and samples ``data`` and ``above`` on the next
-4 cycles. ``st_done`` rises 63 clock cycles after the first rising edge that sees ``st`` high, 630 ns at
+With the trim code set, the photodiode dark, ``mon_en`` low and ``rst_n`` high, raise ``st`` and hold it. The
+sequencer synchronises ``st`` in two flops, raises ``en_hi`` to run latch B, and sets the injector to codes 0, 2
+and 4 (0 uA, 20 uA and 40 uA) in turn. For each code it waits 16 cycles and samples ``data`` and ``above`` on the
+next 4 cycles. ``st_done`` rises 63 clock cycles after the first rising edge that sees ``st`` high, 630 ns at
 100 MHz, and stays high with ``st_pass`` until ``st`` falls. Lowering ``st`` at any time returns the sequencer to
 idle, with the injector off, latch B idle and both results low.
 
-====  =========  ====================  ======================
-Code  Injector   ``out``               (``data``, ``above``)
-====  =========  ====================  ======================
-0     0 uA       0.9 V                 (0, 0)
-4     40 uA      0.9 V + 40 uA x Zt    (1, 0)
-7     70 uA      0.9 V + 70 uA x Zt    (1, 1)
-====  =========  ====================  ======================
+====  =========  ====================  ========================  =========================
+Code  Injector   ``out``               ``data`` (``vthm``)       ``above`` (``vthh``)
+====  =========  ====================  ========================  =========================
+0     0 uA       0.9 V                 0                         0
+2     20 uA      0.9 V + 20 uA x Zt    not read                  1
+4     40 uA      0.9 V + 40 uA x Zt    1                         1
+====  =========  ====================  ========================  =========================
 
-``st_pass`` is high only if all twelve samples gave their pair. With the thresholds at 0.97 V and 1.085 V the
-window accepts a transimpedance Zt from (1.085 - 0.9)/70 uA = 2.64 kOhm to (1.085 - 0.9)/40 uA = 4.6 kOhm, which
-lies wholly above the 68 dBOhm limit (2.51 kOhm). A fail means that the transimpedance lies outside that window,
-that a latch or the injector does not work, or that the dark level was not trimmed. The self-test does not
-measure the bandwidth.
+``st_pass`` is high only if every sample read its value. ``vthm`` lies 70 mV and ``vthh`` 35 mV above the dark
+level. Code 2 must lift ``out`` above ``vthh`` and code 4 above ``vthm``, so the self-test passes a transimpedance
+above 1.75 kOhm before margins, and it has no upper edge. ``data`` is not read at code 2, because code 2 lies within
+the margin budget of ``vthm`` for some good parts (58 to 91 mV above the dark level over the crossings).
+
+Every decision must keep its distance from the threshold against the trim residual, the latch's offset, its error
+at the decision instant, the mismatch of the injector's units and, in the rows with the supply moved after trim,
+the share of that move that the thresholds do not follow. The budget below takes each term at its worst over the
+corners, the crossings and 40 mismatch samples. The distance is that of a good part with no residual at the
+condition where the decision binds.
+
+==========================  =========  ========  ========  ========  ========  =====  ======
+Decision                    Distance   Residual  Offset    Instant   Units     Drift  Left
+==========================  =========  ========  ========  ========  ========  =====  ======
+latch A at code 0, reads 0  70         7.4       9.7       0         0         5.8    47.1
+latch B at code 0, reads 0  35         7.4       9.7       9.9       0         0      8.0
+same, 1.98 V after trim     35         7.4       9.7       8.1       0         5.8    4.0
+latch B at code 2, reads 1  23.6       7.4       9.7       0         5.1       0      1.4
+latch A at code 4, reads 1  47.2       7.4       9.7       2.7       10.2      0      17.1
+latch B at code 4, reads 1  82.2       7.4       9.7       0.2       10.2      0      54.6
+==========================  =========  ========  ========  ========  ========  =====  ======
+
+All figures are in mV. The distance of the decisions at codes 2 and 4 is taken at ss 1.62 V -40 C low R (2.93
+kOhm through the injector), and the other terms come from these runs: the residual from ``trim`` over 40 samples at
+the corners and crossings, the offset as 2.25 sigma (the expected largest of 40 samples for the sigma of 4.3 mV
+over 40 samples at tt), the drift from ``selftest`` at tt with the trim found at 1.8 V, the error at the instant
+from ``selftest`` (``out`` less the copied threshold, against the settled level), and the units from ``inject``
+over 40 samples at ss 1.62 V -40 C low R (code 4 lies -8.7 to +3.4% from the photodiode). The self-test passes at
+the three corners, at every crossing (``runs/crossings``) and in 40 of 40 samples at each of fast_hot,
+ff 1.98 V 85 C high R and ss 1.62 V -40 C low R (``runs/selftest_mismatch``). The least margins over those
+samples, which hold every term but the latch's offset, are below.
+
+=============================  =========  =========  =========  =========  =========
+Condition, 40 samples          A, code 0  B, code 0  B, code 2  A, code 4  B, code 4
+=============================  =========  =========  =========  =========  =========
+fast_hot                       64.3       22.8       27.9       50.5       92.4
+ff 1.98 V 85 C high R          64.6       18.6       53.7       93.2       139.3
+ss 1.62 V -40 C low R          64.8       27.4       16.5       32.6       69.2
+=============================  =========  =========  =========  =========  =========
+
+The self-test screens gross loss of gain, not the 68 dBOhm limit, which the transimpedance step above screens.
+Between the least good part (2.93 kOhm) and a part at the limit (2.51 kOhm) code 4 moves ``out`` by only 17 mV,
+less than the budget. A part fails for certain when latch A at code 4 reads 0 with every term of the budget against
+it (the residual, the offset, the units at +3.4% and the corner's error at the instant from ``prbs``), that is
+below the lower edge in the table, and every part above 2.85 kOhm passes. A part between the two may
+pass or fail. Both edges are given as the transimpedance that the tester's step reads through the injector.
+
+===========  ===========  =============
+Corner       Lower edge   Lower edge
+===========  ===========  =============
+tt           1.22 kOhm    61.7 dBOhm
+slow_cold    1.24 kOhm    61.8 dBOhm
+fast_hot     1.17 kOhm    61.4 dBOhm
+===========  ===========  =============
+
+The self-test sees the defects in the table below, which come from ``make selftest-coverage`` at tt
+(``runs/selftest_coverage``), each planted in a copy of the design. A dead injector bit 0 is not seen, because no
+threshold between code 1 and code 0 keeps the budget in every good part (half a unit is 14.6 mV at
+ss 1.62 V -40 C low R), so no code of the sequence sets bit 0. The tester's transimpedance step does not see it
+either, since code 4 does not use bit 0. The self-test does not measure the bandwidth.
+
+=====================================================  ========  ==============================================
+Defect                                                 Result    Decision that reads the wrong way
+=====================================================  ========  ==============================================
+injector bit 0 open                                    missed    none
+injector bit 1 open                                    seen      latch B at code 2
+injector bit 2 open                                    seen      latch A and latch B at code 4
+latch A's output stuck low                             seen      latch A at code 4
+latch B's output stuck high                            seen      latch B at code 0
+signal path cut at the drain of M3                     seen      latch B at code 2, both latches at code 4
+load low, 0.77 kOhm at tt, dark level still trimmed    seen      latch B at code 2, both latches at code 4
+=====================================================  ========  ==============================================
 
 Behavioural model
 -----------------

@@ -476,11 +476,14 @@ The ``seq`` bench (``bioisolink/seqbench.py``) runs the RTL in Icarus through ng
 vector and one output vector (``benches/seq/seq_cosim.sv``), around the Verilog-A front end and a model of the two
 latches as continuous comparators (``model/window_model.va``). ``out`` is settled and still over the four sample
 cycles of each code, so the sequencer's own rising-edge sample reads what the clocked latches would decide. Each
-part is trimmed first by a search over the 16 codes on the model. Parts whose transimpedance lies outside the
-window are made by scaling r_eq on the model card (2.1 kOhm and 5.6 kOhm, each a fifth or more outside 2.64 to
-4.6 kOhm), and a stuck latch by a parameter of the window model. The expected pairs, st_done and st_pass of each
-case are worked out from out = 0.9 V + Zt x code x 10 uA against 0.97 V and 1.085 V, and st_done must rise 63 clock
+part is trimmed first by a search over the 16 codes on the model. Parts outside the window are made by scaling the
+mirror gain beta of the model's typical fit (0.9 kOhm, half the lower edge of the model's window, and 5.6 kOhm),
+a stuck latch by a parameter of the window model, and a dead injector bit by tying that pin of the model low. The
+expected pairs, st_done and st_pass of each case are worked out from out = 0.9 V + Zt x code x 10 uA against
+0.97 V and 0.935 V, with the code that a part with a dead bit really receives, and st_done must rise 63 clock
 edges after the first edge that sees ``st`` (two synchroniser flops, one idle cycle and three codes of 20 cycles).
+A hold case raises ``mon_en`` before ``st`` and checks that the injector holds code 4 with latch B idle and no
+result until ``st`` falls.
 The reset test drives every input from 0, 1 or x with a fixed seed and counts unknown output bits in reset and
 over 32 cycles after it, on the RTL and on the routed netlist of ``make seq`` with the kit's functional cell
 models.
@@ -489,9 +492,10 @@ models.
 when ``d_cosim`` can't open its ``.vvp`` file and writes waveforms with the outputs held at 0, so the bench fails
 on that message and on any warning. In one run under pytest ngspice hung there instead, using no CPU, so the bench
 loads the compiled sequencer with ``vvp -n`` before ngspice starts. Parameters in braces are not expanded inside
-``.control``, so the case deck uses a ``.tran`` line and ``run``. The code-7 fault (``tests/faults``) makes four of
-the 87 checks fail: st_pass of the good part, of the part too low for the window, of latch B stuck at 0 and of the
-fresh run after a reset.
+``.control``, so the case deck uses a ``.tran`` line and ``run``. The bench makes 125 checks over 13 cases. The
+logic fault ``tests/faults/code2_expected_pair.patch`` (the pair of code 0 copied to code 2) makes five fail: st_pass
+of the good part, of the high part, of the part with bit 0 dead, of the fresh run after a reset, and of the part
+with bit 1 dead, which then passes.
 
 
 Absolute dark level and unary trim
@@ -624,3 +628,62 @@ stage's output on n1, while the core has its whole output admittance there. At c
 The fit now puts the rest of the measured admittance on n1 by a Norton correction of the mirror's transimpedance
 (``model.loaded_transimpedance``). The corrected mirror gives 168 MHz against 167 MHz injected at n1 of the core,
 and the model lies within 3.1% of the core at the three corners.
+
+Self-test window
+----------------
+
+The first sequence stepped the injector through codes 0, 4 and 7 against ``vthh`` at 1.085 V, 185 mV above the
+dark level, and expected (0, 0), (1, 0) and (1, 1). No code set bit 0 or bit 1 alone, so synthesis drove ``inj0``
+and ``inj1`` from one flop, and with bit 0 open code 7 still gave 60 uA, above ``vthh`` at tt. The window passed
+2.64 to 4.6 kOhm less the margin budget, while the transimpedance read through the injector spans 2.93 kOhm
+(ss 1.62 V -40 C low R) to 4.47 kOhm (ff 1.98 V 85 C high R). At the latter latch B read code 4 above ``vthh``
+(-7.6 mV), and a good part failed.
+
+The injector stays absolute, from ``iref``, because injector_zt measures the transimpedance through it. Code k then
+lifts ``out`` by k I Zt, and Zt spans a ratio of 1.53 over the crossings. A decision that every good part must
+read the same way needs the budget m on both sides of its threshold. A dead bit j turns code k into k - 2^j, and a
+fixed threshold V tells the two apart in every good part only if
+
+    k I Zt,min - m >= V >= (k - 2^j) I Zt,max + m
+
+For bit 0 the best case, code 1 against code 0, leaves I Zt,min/2 = 14.6 mV on each side against a budget near
+25 mV, so no threshold weighs bit 0. For bit 1 only code 2 against code 0 fits, with V between m and
+2 I Zt,min - m, about one unit above the dark level. Bit 2 is weighed by latch A at code 4 against code 0.
+``vthm`` stays 70 mV above the dark level for the data path, and codes 2 and 3 lie within its budget for some good
+parts, so latch A is not read at code 2. The sequence reads codes 0, 2 and 4 with ``vthh`` at 0.935 V, and its
+pairs follow from that window alone. The highest code is now 4, so saturation_margin, which is taken at code 7,
+still covers the sequence.
+
+Latch B decides 1.2 to 2.8 ns after latch A's reset, and the rest of that kick still lifts ``out`` by 0.8 to 9.9 mV
+at latch B's instant against the settled level (``selftest`` at the corners and crossings). It eats margin at
+code 0 and adds to it at code 2, so ``vthh`` sits at 35 mV and not at half of code 2's 58.6 mV at ss 1.62 V -40 C
+low R. A first placement at 30 mV left 12.6 mV at code 0 with the supply at 1.98 V after a trim at 1.8 V,
+against 26.5 mV at code 2 at ss 1.62 V -40 C low R. At 35 mV the two are 17.5 and 21.6 mV. The budget of every decision is in the datasheet. The two
+that bind are latch B at code 0 (4.0 mV left at 1.98 V after trim) and at code 2 (1.4 mV left at ss 1.62 V -40 C
+low R), each with every term at its worst at once.
+
+Over 40 samples at ss 1.62 V -40 C low R the injector's code 4 lies -8.7 to +3.4% from the photodiode (sigma
+2.7%), which costs code 2 up to 5.1 mV of its budget.
+
+Transimpedance step through the monitor pin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 68 dBOhm limit is screened by the tester, from two DC readings of ``mon`` at injector codes 0 and 4, and the
+``inject`` bench takes the injector_zt figure the same way. With the 10 MOhm meter of the trim the step came out
+16% low at slow_cold (3.37 kOhm against 3.99 kOhm from ``ac``) and 6% low at ss 1.62 V -40 C low R. At 1.62 V and
+-40 C the switch runs in weak inversion above about 1 V, and the meter's current sets its drop: 27 mV at 1.06 V
+into 10 MOhm and 0.4 mV into 1 GOhm (switch alone, ss, -40 C). The step asks for a meter of 1 GOhm or more, and the
+bench reads at 1 GOhm. The tester has no injector pins, so the sequencer holds code 4 while ``mon_en`` and ``st``
+are both high, with latch B idle, and the step can be read at the tester's pace.
+
+Coverage of the self-test
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make selftest-coverage`` plants seven defects, each a patch in ``tests/faults`` that a configuration of its own
+(``runs/selftest_coverage/coverage.toml``) applies to a copy of the design, and runs the ``selftest`` bench at tt.
+Injector bits and the latches are patched in their schematics, and the cut at the drain of M3 and the low load in
+the layout script, since rgc_input and mirror_stage are simulated from their layout. The low load draws RA, RB and
+the DAC's set resistors at 0.17 of their lengths, so the level still trims (code 6, +0.7 mV) while the
+transimpedance falls to 0.77 kOhm, below the lower edge. Six defects are seen, and a dead bit 0 is missed, as the
+window predicts (``runs/selftest_coverage/defects.txt``). The open bit 1 is also a fault of the receiver's
+configuration on the selftest row, so every CI run shows that the self-test sees it.

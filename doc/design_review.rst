@@ -174,11 +174,10 @@ mirror_stage extracted (capacitance only) unless another run is named.
        part: latch B's margin at code 4 is -1.8 mV at ff 1.98 V 85 C high R and +12.6 mV at code 7 at ss 1.62 V
        -40 C low R in the nominal sample.
      - high
-     - None yet. The window is placed anew with the self-test's codes and thresholds in a later release. Since the
-       release's R_eq of 4.25 kOhm (RV12) the self-test fails at ff 1.98 V 85 C high R (latch B's margin at code
-       4 -7.6 mV).
-     - ``runs/crossings/results.txt`` (selftest margins at the crossings), listed in ``signoff/pending`` as
-       crossings:spec:selftest. The self-test rows at the three corners hold.
+     - Fixed by RV11. Until then the self-test failed at ff 1.98 V 85 C high R (latch B's margin at code 4
+       -7.6 mV since the release's R_eq of 4.25 kOhm, RV12).
+     - selftest at the three corners, ``runs/crossings/results.txt`` (the self-test and its margins at every
+       crossing) and ``runs/selftest_mismatch`` (see RV11).
    * - CR2
      - With mismatch the DAC step exceeds 16 mV at 1.98 V: 17.8 mV in the worst of 40 samples at fast_hot, with
        15.8 mV nominal.
@@ -234,16 +233,47 @@ mirror_stage extracted (capacitance only) unless another run is named.
      - Fixed. Those benches, ``inject`` and the block benches search the code first and take every figure at
        it. The ``model`` bench fits and runs the model at the code that the ``ac`` deck found.
      - The same benches; the codes appear as trim_code in every run.
+   * - RV11
+     - The self-test read codes 0, 4 and 7 against vthh at 1.085 V. No code set bit 0 or bit 1 alone, so
+       synthesis drove ``inj0`` and ``inj1`` from one flop, and with bit 0 open code 7 still gave 60 uA, above vthh
+       at tt: a part with a dead bit passed. The window passed 2.64 to 4.6 kOhm less the margin budget while the
+       transimpedance spans 2.93 to 4.47 kOhm over the crossings (read through the injector), so at ff 1.98 V 85 C
+       high R latch B read code 4 above vthh (-7.6 mV) and a good part failed.
+     - high
+     - Fixed. The sequence reads codes 0, 2 and 4 with vthh at 0.935 V, 35 mV above the dark level: latch B weighs
+       bit 1 at code 2, latch A weighs bit 2 at code 4, and latch A is not read at code 2, where ``vthm`` lies
+       within the budget of some good parts. The window has no upper edge. Bit 0 stays unweighed, because a fixed
+       threshold between code 1 and code 0 keeps at most 14.6 mV on each side against a budget of about 25 mV.
+       The self-test screens a transimpedance below 1.17 to 1.24 kOhm (61.4 to 61.8 dBOhm) at the corners, and the
+       68 dBOhm row is a tester step: two DC readings of ``mon`` with ``st`` holding code 4 (RV13). The margin
+       budget of each decision is in the datasheet.
+     - selftest at the three corners and selftest_supply_drift; ``runs/crossings/results.txt`` (every crossing,
+       with its margins); ``runs/selftest_mismatch`` (40 of 40 samples pass at each of fast_hot, ff_high_rc and
+       ss_low_rc, with least margins of 18.6 mV for latch B at code 0 at ff_high_rc and 16.5 mV at code 2 at
+       ss_low_rc); ``runs/selftest_coverage`` (seven planted defects, six seen, injector bit 0 open missed); the
+       fault ``injector_bit1_open.patch`` on the selftest row of ``signoff/bioisolink.toml``; the ``seq`` bench's
+       cases with a dead bit.
    * - RV12
      - Thin margins: DC transimpedance 1.62 dB over its limit at fast_hot (0.87 dB at ss 1.62 V -40 C low R), RGC
        loop margin 8.7 degrees at tt (6.4 at ff 1.98 V 85 C high R), M6 19.8 mV from saturation at slow_cold.
      - medium
      - Partly fixed. R_eq rose to 4.25 kOhm, which gives 70.16 dBOhm at fast_hot (2.16 dB). At the low-resistor
-       crossings 2 dB would need about 8% more R_eq, which puts injector code 4 within about 12 mV of vthh at
-       slow_cold, so it waits for the window of the self-test to be placed anew. The loop margin (53.7 degrees at
+       crossings 2 dB would need about 8% more R_eq, which put injector code 4 within about 12 mV of vthh at
+       slow_cold under the old self-test window. The window of RV11 has no upper edge, so a higher R_eq no longer
+       costs the self-test, but R_eq is not changed here. The loop margin (53.7 degrees at
        tt) and M6 (19.8 mV) are set inside rgc_input, which this release does not change; both still miss the
        aim at the crossings named.
      - zt_dc, loop_pm, saturation_margin; ``runs/crossings/results.txt``.
+   * - RV13
+     - The tester's transimpedance step reads ``mon`` at injector codes 0 and 4. With the trim's 10 MOhm meter the
+       step came out 16% low at slow_cold (3.37 kOhm against 3.99 kOhm from ``ac``) and 6% low at ss 1.62 V -40 C
+       low R, because above about 1 V the switch runs in weak inversion at 1.62 V and -40 C and the meter's
+       0.1 uA sets its drop.
+     - medium
+     - The step asks for a meter of 1 GOhm or more, which leaves 0.4 mV of drop at 1.06 V. The sequencer holds
+       code 4 while ``mon_en`` and ``st`` are high, so the tester can read it at its own pace.
+     - injector_zt (``inject`` reads ``mon`` at 1 GOhm): -0.98% at slow_cold and -1.00% at ss 1.62 V -40 C low R
+       (``runs/crossings/results.txt``).
    * - TR1
      - The monitor switch was a transmission gate with its bodies on the rails. At 1.62 V, -40 C both devices are
        off around 0.9 V, the meter read ``mon`` 42 mV low, the search picked code 15 and the trimmed level was

@@ -47,7 +47,8 @@ fast_hot (ff, 1.98 V, 85 C, low R and C). For the rows of the amplifier core the
 bench on the schematics of both blocks, which carry no wire-load estimates once drawn (`signoff sim
 signoff/bioisolink.toml ac loop mirror noise --schematic`). The sign-off command labels every row "on the
 schematic" even where the layout keys put the extracted netlists into the deck; the decks of this run include
-the netlists that Magic extracted.
+the netlists that Magic extracted. The rows of the injector and the sequencer changed with the self-test's present
+sequence and come from the CI run named below.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -74,24 +75,22 @@ the netlists that Magic extracted.
 | trim DAC output 4 us after the supply ramp, code 15 (mV) | within 1 | -0.10 | -0.49 | -0.02 | met |
 | reference loop phase margin (deg) | at least 45 | 68.2 | 57.7 | 73.6 | met |
 | vref 20 us after a 100 us supply ramp, 40 samples (mV) | within 1 | within 0.0005 | within 0.0005 | within 0.0005 | met |
-| injector transimpedance against the photodiode (%) | within 5 | -0.41 | -0.99 | -0.41 | met |
+| injector transimpedance against the photodiode, read at `mon` (%) | within 5 | -0.41 | -0.98 | -0.41 | met |
 | PRBS7 errors, trimmed at 1.8 V, supply at 1.62 V and 1.98 V | 0 | 0 and 0 | | | met |
 | self-test, trimmed at 1.8 V, supply at 1.62 V and 1.98 V | passes | passes at both | | | met |
 | start-up, distance from the trimmed operating point 3 us after the supply ramp (mV) | at most 2 | 0.26 | 0.35 | 0.18 | met |
 | start-up, `data` in the dark | stays low | low | low | low | met |
 | model bandwidth against the extracted core (%) | within 10 | -3.1 | -1.3 | -1.2 | met |
 | model DC transimpedance against the extracted core (%) | printed | -1.13 | -1.24 | -0.89 | printed |
-| sequencer bench failures (87 checks, nine cases) | 0 | 0 | | | met |
+| sequencer bench failures (125 checks, 13 cases) | 0 | 0 | | | met |
 | unknown outputs after reset, RTL and routed netlist | 0 | 0 | | | met |
 | sequencer routing violations | 0 | 0 | | | met |
-| sequencer setup and hold slack, slow corner, 5% derate (ns) | at least 0 | 0.36 and 0.64 | | | met |
-| sequencer setup and hold slack, fast corner, 5% derate (ns) | at least 0 | 1.04 and 0.16 | | | met |
+| sequencer setup and hold slack, slow corner, 5% derate (ns) | at least 0 | 0.35 and 0.61 | | | met |
+| sequencer setup and hold slack, fast corner, 5% derate (ns) | at least 0 | 0.99 and 0.16 | | | met |
 
 The trim search of every bench reads `mon` through the test switch, so the code of the schematic run (in
 parentheses) can differ from that of the extracted one. The benches at the crossings of supply, transistor and
-resistor corners are recorded in `runs/crossings/results.txt`. Every row holds there but the span and the
-self-test at ff 1.98 V 85 C high R, where the transimpedance lies at the top of the self-test's window
-(`signoff/pending`).
+resistor corners are recorded in `runs/crossings/results.txt`. Every row holds there but the span.
 
 ![PRBS7 eye at tt](doc/plots/eye_tt.png)
 
@@ -113,35 +112,50 @@ bench (the stock OpenROAD flow at 10 ns, timed at the kit's slow and fast corner
 | pd | analog in | photodiode cathode (the node `in`), anode on vss |
 | iref | analog in | 10 uA reference current into the receiver |
 | vthm | analog in | data threshold, 0.97 V at the supply of the trim |
-| vthh | analog in | window upper threshold, 1.085 V at the supply of the trim |
+| vthh | analog in | self-test threshold, 0.935 V at the supply of the trim |
 | clk | in | 100 MHz sampling clock |
 | trim0..trim3 | in | static dark-level trim code |
 | st, rst_n | in | self-test start (tester pin) and reset |
 | data | out | sliced data, valid after the rising clock edge |
 | st_done, st_pass | out | self-test finished and its result |
 | mon | analog out | the transimpedance output `out` through the test switch, for the trim; open or on vss otherwise, never driven above `out` |
-| mon_en | in | closes the test switch while high; low in operation |
+| mon_en | in | closes the test switch while high, and makes `st` hold injector code 4; low in operation |
 
 The tester trims the part with the photodiode dark and `rst_n` low: it raises `mon_en`, reads `mon` with a DC
 meter at every code, keeps the code nearest 0.9 V and lowers `mon_en` again. Every bench that needs a trimmed part
 does the same (`benches/trim_search.inc`). The dark level then follows 0.30 of any later supply change at every
 code, so vthm and vthh must follow 0.30 of the same change (for example from a divider between the supply and a
-reference). The photodiode must be dark during self-test. The self-test passes a transimpedance from
-2.64 kOhm to 4.6 kOhm, which lies above the 68 dBOhm limit (2.51 kOhm).
+reference). The photodiode must be dark during self-test. The tester screens the 68 dBOhm limit itself: with
+`mon_en` high, `st` holds injector code 4, and two readings of `mon` with a DC meter of 1 GOhm or more, at `st` low
+and high, give the transimpedance as their difference over 40 uA (pass at 2.64 kOhm or more, the limit plus the
+injector's 5%).
 
 ## Self-test
 
 Raising `st` starts the sequence and lowering it returns to idle. `st` is synchronised in two flops. The sequencer
-enables latch B (`en_hi`) and sets the injector to codes 0, 4 and 7 in turn. For each code it waits 16 cycles and
-samples `data` and `above` on 4 cycles, which must read (0, 0), (1, 0) and (1, 1). `st_done` then rises, and
-`st_pass` is high only if all twelve samples matched. Outside self-test the injector is off and latch B is idle.
+enables latch B (`en_hi`) and sets the injector to codes 0, 2 and 4 in turn. For each code it waits 16 cycles and
+samples on 4 cycles: `data` and `above` must read (0, 0) at code 0, `above` must read 1 at code 2, and both must
+read 1 at code 4. `st_done` then rises, and `st_pass` is high only if every sample matched. Outside self-test the
+injector is off and latch B is idle. With `mon_en` high, `st` holds code 4 instead, for the tester's transimpedance
+step.
 
-Besides `pass`, the `selftest` bench prints the margin of each latch at each code (margin_a0_mv to margin_b7_mv).
-A margin is `out` minus the latch's copied threshold at the instant the latch decides, signed so that it is
-positive on the side the latch must read, and the smallest of the four samples is printed. A sample that fails
-with positive margins points at the latch's own offset, and one with a negative margin at the level of `out`.
-`make selftest-mismatch` runs the bench at fast_hot over 40 mismatch samples and writes the pass count and every
-failing sample with its figures into `runs/selftest_mismatch/fast_hot.txt`.
+`vthh` sits 35 mV above the dark level, so latch B weighs injector bit 1 at code 2 and latch A (70 mV) weighs bit 2
+at code 4. `data` is not read at code 2, where it lies within the margin budget of `vthm` for some good parts. The
+window has no upper edge. A part fails for certain below 1.22, 1.24 and 1.17 kOhm (61.7, 61.8 and 61.4 dBOhm) at
+tt, slow_cold and fast_hot, and every part above 2.85 kOhm passes, with every term of the margin budget at its
+worst. The self-test screens gross loss of gain, while the 68 dBOhm limit is the tester's step above. No threshold
+can weigh bit 0 with margin in every good part, so the sequence never sets it, and a dead bit 0 goes unseen. The
+datasheet gives the budget of each decision and the coverage.
+
+Besides `pass`, the `selftest` bench prints the margin of each decision that the sequencer reads (margin_a0_mv,
+margin_b0_mv, margin_b2_mv, margin_a4_mv, margin_b4_mv). A margin is `out` minus the latch's copied threshold at
+the instant the latch decides, signed so that it is positive on the side the latch must read, and the smallest of
+the four samples is printed. A sample that fails with positive margins points at the latch's own offset, and one
+with a negative margin at the level of `out`. `make selftest-mismatch` runs the bench over 40 mismatch samples at
+fast_hot, ff 1.98 V 85 C high R and ss 1.62 V -40 C low R, and writes the pass count, every failing sample and the
+range of each margin into `runs/selftest_mismatch/`. `make selftest-coverage` plants seven defects in copies of
+the design (`runs/selftest_coverage/coverage.toml`) and records which of them the self-test sees at tt in
+`runs/selftest_coverage/results.txt`.
 
 ## Layout
 
@@ -176,10 +190,11 @@ Magic. The figures below come from that run.
 | row at tt, slow_cold, fast_hot (deg) | 60.3, 59.8, 62.3 | 52.4, 56.5, 58.2 |
 
 The layout fault of mirror_stage (one finger of M9 wired as M8) is caught by its LVS. The receiver's configuration
-plants three faults. The drain shared by two M9 fingers wired to vdd, so that M9 is drawn at half the width of M8,
+plants four faults. The drain shared by two M9 fingers wired to vdd, so that M9 is drawn at half the width of M8,
 is caught by the DC transimpedance row (64.2 to 66.1 dBOhm). R1 drawn at a tenth of its length moves the model's
-g1 and a0 and is caught by the RGC loop's DC gain (-31.5 to -26.8 dB). A sequencer that expects (1, 0) at
-injector code 7 is caught by the sequencer bench (4 failures). The figures come from the run of the Results.
+g1 and a0 and is caught by the RGC loop's DC gain (-31.5 to -26.8 dB). These figures come from the release run. A
+sequencer that expects `above` low at injector code 2 is caught by the sequencer bench (5 failures), and an
+injector whose bit 1 is open by the self-test row at every corner.
 
 `signoff/bioisolink.toml` simulates both blocks as extracted in every row, and the Results table gives the
 schematic figures of the core beside the extracted ones. The design notes show where the loop margin goes.
@@ -203,8 +218,8 @@ rebuilds its routed transistor netlist `spice/selftest_seq.spice` from the flow'
 rebuilds the PRBS7 source `benches/prbs7.inc`. Both are generated and committed. `make plots` redraws the
 datasheet's curves and the layout plots from the sign-off run that `make test` leaves in `build/signoff`. The GDS
 stays in `build/layout`. Longer runs are make targets whose records stay in `runs/`: `make model-prbs` (a
-32,767-bit PRBS15 with input noise on the model at the three corners, `runs/model_prbs`) and `make
-selftest-mismatch`.
+32,767-bit PRBS15 with input noise on the model at the three corners, `runs/model_prbs`), `make
+selftest-mismatch` and `make selftest-coverage`.
 
 The `prbs` and `selftest` benches start from the operating point of their trim search, with the supply flat at
 its final value and the sequencer in reset. The clock has ten rising edges before the PRBS pattern and nine before
