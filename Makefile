@@ -98,9 +98,8 @@ signoff: build/seq/selftest_seq.spice build/prbs/prbs7.inc layout
 	cat signoff/pending; \
 	exit $$status
 
-# the Python tests run beside the sign-off runs
-test:
-	$(MAKE) --no-print-directory -j 2 pytest signoff
+# The stock flow's make must not inherit a job server, so the tests and the sign-off runs go one after the other.
+test: pytest signoff
 
 clean:
 	rm -rf build
