@@ -98,8 +98,15 @@ signoff: build/seq/selftest_seq.spice build/prbs/prbs7.inc layout
 	cat signoff/pending; \
 	exit $$status
 
-# The stock flow's make must not inherit a job server, so the tests and the sign-off runs go one after the other.
-test: pytest signoff
+# The Python tests run in the background beside the sign-off. A make -j would hand its job server to the stock
+# flow's make, which then breaks its own build order.
+test: deps
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; signoff=$$?; \
+	wait $$tests; passed=$$?; \
+	echo "--- pytest"; cat build/pytest.log; \
+	[ $$passed -eq 0 ] && [ $$signoff -eq 0 ]
 
 clean:
 	rm -rf build

@@ -236,7 +236,9 @@ this OpenROAD (STA-0562), so a hook at the end of the flow extracts each corner 
 ``report_checks`` report for each, from which ``bioisolink/flow.py`` reads the worst slack. Without a setup
 margin the path from ``above``, which arrives 3.5 ns after the falling edge, kept 0.18 ns at the slow corner, and
 ``SETUP_SLACK_MARGIN = 0.3`` gives it 0.36 ns. The platform sets ``CDL_FILE`` after the design configuration, so
-the kit's CDL is passed on the make command line.
+the kit's CDL is passed on the make command line. A ``make -j 2`` around the Python tests and the sign-off handed
+its job server to the flow's make, which then asked for ``2_1_floorplan.sdc`` before any rule made it and
+stopped, so ``make test`` runs both one after the other.
 
 A transistor-level run of the routed netlist alone (tt, 350 ns, reset released at 40 ns, ``st`` dropped at
 300 ns) matched Icarus on the RTL in 204 of 204 samples of ``inj``, ``en_hi``, ``st_done`` and ``st_pass``, taken

@@ -17,6 +17,9 @@ export FAST_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
+# The routed netlist is simulated as transistors in every receiver bench, and port buffers would add about a tenth
+# to its devices. The ports see only the kit cells of the comparator and the injector switches.
+export DONT_BUFFER_PORTS = 1
 # above arrives 8.5 ns into the cycle, and without a margin its path kept only 0.18 ns at the slow corner
 export SETUP_SLACK_MARGIN = 0.3
 export HOLD_SLACK_MARGIN = 0.1

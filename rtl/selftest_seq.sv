@@ -23,8 +23,6 @@ module selftest_seq (
     logic [4:0] count;
     logic       match;
     logic [2:0] inj;
-    logic       en_hi;
-    logic       st_done;
     logic       st_pass;
   } regs_t;
 
@@ -37,11 +35,10 @@ module selftest_seq (
   localparam logic [4:0] SAMPLE_CYCLES = 5'd4;
   localparam logic [4:0] LAST_CYCLE    = SETTLE_CYCLES + SAMPLE_CYCLES - 5'd1;
 
-  // state, count, match, inj, en_hi, st_done, st_pass
-  localparam regs_t CLEAR = {IDLE, 5'd0, 1'b0, CODE_DARK, 1'b0, 1'b0, 1'b0};
+  // state, count, match, inj, st_pass
+  localparam regs_t CLEAR = {IDLE, 5'd0, 1'b0, CODE_DARK, 1'b0};
 
   logic [1:0] st_sync;
-  logic [1:0] mon_sync;
   regs_t      regs, next;
   logic [1:0] expected;
   logic [1:0] compared;
@@ -63,17 +60,17 @@ module selftest_seq (
   always_comb begin
     next = regs;
     case (regs.state)
-      // with mon_en high the tester holds code 4 for its dc reading through mon
+      // With mon_en high the tester holds code 4 for its dc reading through mon. mon_en is a static pin, as the
+      // trim pins are, and is set two cycles or more before st rises, so it is read without a synchroniser.
       IDLE: begin
         next.count = '0;
         next.match = 1'b1;
-        if (mon_sync[1]) begin
+        if (mon_en) begin
           next.state = HOLD;
           next.inj   = CODE_MID;
         end else begin
           next.state = RUN;
           next.inj   = CODE_DARK;
-          next.en_hi = 1'b1;
         end
       end
 
@@ -90,8 +87,6 @@ module selftest_seq (
             default: begin
               next.state   = DONE;
               next.inj     = CODE_DARK;
-              next.en_hi   = 1'b0;
-              next.st_done = 1'b1;
               next.st_pass = regs.match && sample_ok;
             end
           endcase
@@ -107,19 +102,19 @@ module selftest_seq (
   // lowering st returns to idle
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      st_sync  <= 2'b00;
-      mon_sync <= 2'b00;
-      regs     <= CLEAR;
+      st_sync <= 2'b00;
+      regs    <= CLEAR;
     end else begin
-      st_sync  <= {st_sync[0], st};
-      mon_sync <= {mon_sync[0], mon_en};
-      regs     <= st_sync[1] ? next : CLEAR;
+      st_sync <= {st_sync[0], st};
+      regs    <= st_sync[1] ? next : CLEAR;
     end
   end
 
+  // en_hi and st_done decode the state. en_hi gates latch B's clock only while clk is low, so a glitch after
+  // the rising edge does not reach latch B.
   assign inj     = regs.inj;
-  assign en_hi   = regs.en_hi;
-  assign st_done = regs.st_done;
+  assign en_hi   = (regs.state == RUN);
+  assign st_done = (regs.state == DONE);
   assign st_pass = regs.st_pass;
 
 endmodule
