@@ -305,7 +305,8 @@ Transimpedance
 ~~~~~~~~~~~~~~
 
 The tester measures the transimpedance through the injector. With the trim code set, the photodiode dark and
-``rst_n`` high, raise ``mon_en`` and read ``mon`` with a DC meter of 1 GOhm or more (V0). Raise ``st``: with
+``rst_n`` high, raise ``mon_en`` and read ``mon`` with a DC meter of 1 GOhm or more (V0). ``mon_en`` is read as a
+static pin, so it must be high before ``st`` rises and stay high until ``st`` falls. Raise ``st``: with
 ``mon_en`` high the sequencer holds injector code 4 (40 uA) from the third rising clock edge that sees ``st``,
 with latch B idle and no result. Read ``mon`` again (V4), then lower ``st`` and ``mon_en``. The transimpedance is
 (V4 - V0)/40 uA, and the part meets the 68 dBOhm limit (2.51 kOhm) if it reads 2.64 kOhm or more, which allows

@@ -225,7 +225,7 @@ the kit's stock OpenROAD flow (sky130hd, 10 ns, slow and fast corners with a 5% 
 design with ``write_cdl`` and the kit's CDL masters, whose pin order is that of the kit's SPICE cells for all 437
 cells. ``scripts/seq_cdl.py`` then orders the ports, maps ``inj[k]`` to ``injk`` and the supplies to ``vdd`` and
 ``vss``, and turns escaped names such as ``regs\[9\]`` into plain ones. It refuses names that would collide,
-also in case alone, since ngspice ignores case. The netlist has 103 cells, 28 of them taps, and two clean builds
+also in case alone, since ngspice ignores case. The netlist has 104 cells, 28 of them taps, and two clean builds
 gave the same bytes. Before the flow, a netlist written from Yosys's JSON in the kit's pin order served, because
 Yosys ``write_spice`` joins nets with voltage-source jumpers and uses the Liberty pin order.
 
@@ -238,7 +238,16 @@ margin the path from ``above``, which arrives 3.5 ns after the falling edge, kep
 ``SETUP_SLACK_MARGIN = 0.3`` gives it 0.36 ns. The platform sets ``CDL_FILE`` after the design configuration, so
 the kit's CDL is passed on the make command line. A ``make -j 2`` around the Python tests and the sign-off handed
 its job server to the flow's make, which then asked for ``2_1_floorplan.sdc`` before any rule made it and
-stopped, so ``make test`` runs both one after the other.
+stopped, so ``make test`` starts the tests in the background of the shell instead.
+
+The routed sequencer sets the run time of ``prbs`` and ``selftest``, which simulate its transistors. The first
+netlist of the present sequence had 1,146 transistors against 930 before it (two synchroniser flops for ``mon_en``
+and the masks), and ``prbs`` at tt took 652 s against 501 s for three runs side by side. ``mon_en`` is now read as
+a static pin like the trim pins, ``en_hi`` and ``st_done`` are decoded from the state, and the flow adds no port
+buffers (``DONT_BUFFER_PORTS``), which leaves 888 transistors and 575 s. The clean-clone CI run with the larger
+netlist took 2,631 s, most of it because the supply rows of ``prbs`` started late and the self-test's planted
+defect ran its three corners on two cores. The own rows with long runs now come first, and that fault runs on a
+row at tt alone.
 
 A transistor-level run of the routed netlist alone (tt, 350 ns, reset released at 40 ns, ``st`` dropped at
 300 ns) matched Icarus on the RTL in 204 of 204 samples of ``inj``, ``en_hi``, ``st_done`` and ``st_pass``, taken

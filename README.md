@@ -194,7 +194,8 @@ plants four faults. The drain shared by two M9 fingers wired to vdd, so that M9 
 is caught by the DC transimpedance row (64.2 to 66.1 dBOhm). R1 drawn at a tenth of its length moves the model's
 g1 and a0 and is caught by the RGC loop's DC gain (-31.5 to -26.8 dB). These figures come from the release run. A
 sequencer that expects `above` low at injector code 2 is caught by the sequencer bench (5 failures), and an
-injector whose bit 1 is open by the self-test row at every corner.
+injector whose bit 1 is open by the self-test at tt (row selftest_tt, which reruns one corner and so keeps the
+fault check short).
 
 `signoff/bioisolink.toml` simulates both blocks as extracted in every row, and the Results table gives the
 schematic figures of the core beside the extracted ones. The design notes show where the loop margin goes.
