@@ -247,7 +247,7 @@ and the step is set near 13.6 mV so that the largest step over 40 mismatch sampl
 over 40 samples.
 
 The sequencer, through the stock OpenROAD flow at a 10 ns clock (``flow``), routes with no violation, with a worst
-setup slack of 0.35 ns and hold slack of 0.61 ns at the slow corner and 0.99 ns and 0.16 ns at the fast corner,
+setup slack of 0.23 ns and hold slack of 0.57 ns at the slow corner and 1.01 ns and 0.15 ns at the fast corner,
 each with a 5% derate. The drawn blocks take 858.8 um2 (rgc_input) and 1018.6 um2 (mirror_stage).
 
 Typical curves
@@ -347,18 +347,20 @@ condition where the decision binds.
 Decision                    Distance   Residual  Offset    Instant   Units     Drift  Left
 ==========================  =========  ========  ========  ========  ========  =====  ======
 latch A at code 0, reads 0  70         7.4       9.7       0         0         5.8    47.1
-latch B at code 0, reads 0  35         7.4       9.7       9.9       0         0      8.0
-same, 1.98 V after trim     35         7.4       9.7       8.1       0         5.8    4.0
-latch B at code 2, reads 1  23.6       7.4       9.7       0         5.1       0      1.4
-latch A at code 4, reads 1  47.2       7.4       9.7       2.7       10.2      0      17.1
-latch B at code 4, reads 1  82.2       7.4       9.7       0.2       10.2      0      54.6
+latch B at code 0, reads 0  35         7.4       9.7       9.3       0         0      8.6
+same, 1.98 V after trim     35         7.4       9.7       7.6       0         5.8    4.5
+latch B at code 2, reads 1  23.6       7.4       9.7       0.2       5.1       0      1.2
+latch A at code 4, reads 1  47.2       7.4       9.7       2.9       10.2      0      17.0
+latch B at code 4, reads 1  82.2       7.4       9.7       0         10.2      0      54.9
 ==========================  =========  ========  ========  ========  ========  =====  ======
 
 All figures are in mV. The distance of the decisions at codes 2 and 4 is taken at ss 1.62 V -40 C low R (2.93
 kOhm through the injector), and the other terms come from these runs: the residual from ``trim`` over 40 samples at
 the corners and crossings, the offset as 2.25 sigma (the expected largest of 40 samples for the sigma of 4.3 mV
 over 40 samples at tt), the drift from ``selftest`` at tt with the trim found at 1.8 V, the error at the instant
-from ``selftest`` (``out`` less the copied threshold, against the settled level), and the units from ``inject``
+from ``selftest`` at the corners and crossings (the distance of ``out`` from the copied threshold at the operating
+point before the sequence, moved by the code's step from ``inject``, less the margin that the bench prints; taken
+as 0 where it adds margin), and the units from ``inject``
 over 40 samples at ss 1.62 V -40 C low R (code 4 lies -8.7 to +3.4% from the photodiode). The self-test passes at
 the three corners, at every crossing (``runs/crossings``) and in 40 of 40 samples at each of fast_hot,
 ff 1.98 V 85 C high R and ss 1.62 V -40 C low R (``runs/selftest_mismatch``). The least margins over those
@@ -376,7 +378,7 @@ The self-test screens gross loss of gain, not the 68 dBOhm limit, which the tran
 Between the least good part (2.93 kOhm) and a part at the limit (2.51 kOhm) code 4 moves ``out`` by only 17 mV,
 less than the budget. A part fails for certain when latch A at code 4 reads 0 with every term of the budget against
 it (the residual, the offset, the units at +3.4% and the corner's error at the instant from ``prbs``), that is
-below the lower edge in the table, and every part above 2.85 kOhm passes. A part between the two may
+below the lower edge in the table, and every part above 2.86 kOhm passes. A part between the two may
 pass or fail. Both edges are given as the transimpedance that the tester's step reads through the injector.
 
 ===========  ===========  =============

@@ -235,7 +235,8 @@ without depending on it, and a request for ``6_final.sdc`` first failed on a cle
 this OpenROAD (STA-0562), so a hook at the end of the flow extracts each corner with its own rules and writes a
 ``report_checks`` report for each, from which ``bioisolink/flow.py`` reads the worst slack. Without a setup
 margin the path from ``above``, which arrives 3.5 ns after the falling edge, kept 0.18 ns at the slow corner, and
-``SETUP_SLACK_MARGIN = 0.3`` gives it 0.36 ns. The platform sets ``CDL_FILE`` after the design configuration, so
+``SETUP_SLACK_MARGIN = 0.3`` gave it 0.36 ns. With the present sequence and no port buffers it keeps 0.23 ns
+(``flow`` at the slow corner). The platform sets ``CDL_FILE`` after the design configuration, so
 the kit's CDL is passed on the make command line. A ``make -j 2`` around the Python tests and the sign-off handed
 its job server to the flow's make, which then asked for ``2_1_floorplan.sdc`` before any rule made it and
 stopped, so ``make test`` starts the tests in the background of the shell instead.
@@ -665,12 +666,12 @@ parts, so latch A is not read at code 2. The sequence reads codes 0, 2 and 4 wit
 pairs follow from that window alone. The highest code is now 4, so saturation_margin, which is taken at code 7,
 still covers the sequence.
 
-Latch B decides 1.2 to 2.8 ns after latch A's reset, and the rest of that kick still lifts ``out`` by 0.8 to 9.9 mV
+Latch B decides 1.2 to 2.8 ns after latch A's reset, and the rest of that kick still lifts ``out`` by 0.4 to 9.3 mV
 at latch B's instant against the settled level (``selftest`` at the corners and crossings). It eats margin at
 code 0 and adds to it at code 2, so ``vthh`` sits at 35 mV and not at half of code 2's 58.6 mV at ss 1.62 V -40 C
 low R. A first placement at 30 mV left 12.6 mV at code 0 with the supply at 1.98 V after a trim at 1.8 V,
-against 26.5 mV at code 2 at ss 1.62 V -40 C low R. At 35 mV the two are 17.5 and 21.6 mV. The budget of every decision is in the datasheet. The two
-that bind are latch B at code 0 (4.0 mV left at 1.98 V after trim) and at code 2 (1.4 mV left at ss 1.62 V -40 C
+against 26.5 mV at code 2 at ss 1.62 V -40 C low R. At 35 mV the two are 17.6 and 21.6 mV. The budget of every decision is in the datasheet. The two
+that bind are latch B at code 0 (4.5 mV left at 1.98 V after trim) and at code 2 (1.2 mV left at ss 1.62 V -40 C
 low R), each with every term at its worst at once.
 
 Over 40 samples at ss 1.62 V -40 C low R the injector's code 4 lies -8.7 to +3.4% from the photodiode (sigma
@@ -697,4 +698,5 @@ the layout script, since rgc_input and mirror_stage are simulated from their lay
 the DAC's set resistors at 0.17 of their lengths, so the level still trims (code 6, +0.7 mV) while the
 transimpedance falls to 0.77 kOhm, below the lower edge. Six defects are seen, and a dead bit 0 is missed, as the
 window predicts (``runs/selftest_coverage/defects.txt``). The open bit 1 is also a fault of the receiver's
-configuration on the selftest row, so every CI run shows that the self-test sees it.
+configuration, on the row selftest_tt (the selftest bench at tt alone), so every CI run shows that the
+self-test sees it.

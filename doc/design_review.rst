@@ -5,7 +5,7 @@ The architecture was reviewed against the requirements before design work (DR ro
 (SR rows), then the first whole receiver was read and run at the corners and crossings (RV rows), and the changed
 plan of the input stage, the output level and the trim DAC was read by a reviewer with no part in it (CR rows).
 The release's plan of the absolute dark level, the unary trim and the monitor switch was read and run the same
-way (TR rows).
+way (TR rows). A case met while the self-test's sequence and its tester step were built is an ST row.
 Each row is a case that broke the design, with the fix that the design carries, or the reason for none, and the
 row or run that covers it. Figures of the RV and CR rows come from ``signoff sim`` runs with rgc_input and
 mirror_stage extracted (capacitance only) unless another run is named.
@@ -245,7 +245,7 @@ mirror_stage extracted (capacitance only) unless another run is named.
        within the budget of some good parts. The window has no upper edge. Bit 0 stays unweighed, because a fixed
        threshold between code 1 and code 0 keeps at most 14.6 mV on each side against a budget of about 25 mV.
        The self-test screens a transimpedance below 1.17 to 1.24 kOhm (61.4 to 61.8 dBOhm) at the corners, and the
-       68 dBOhm row is a tester step: two DC readings of ``mon`` with ``st`` holding code 4 (RV13). The margin
+       68 dBOhm row is a tester step: two DC readings of ``mon`` with ``st`` holding code 4 (ST1). The margin
        budget of each decision is in the datasheet.
      - selftest at the three corners and selftest_supply_drift; ``runs/crossings/results.txt`` (every crossing,
        with its margins); ``runs/selftest_mismatch`` (40 of 40 samples pass at each of fast_hot, ff_high_rc and
@@ -264,7 +264,7 @@ mirror_stage extracted (capacitance only) unless another run is named.
        tt) and M6 (19.8 mV) are set inside rgc_input, which this release does not change; both still miss the
        aim at the crossings named.
      - zt_dc, loop_pm, saturation_margin; ``runs/crossings/results.txt``.
-   * - RV13
+   * - ST1
      - The tester's transimpedance step reads ``mon`` at injector codes 0 and 4. With the trim's 10 MOhm meter the
        step came out 16% low at slow_cold (3.37 kOhm against 3.99 kOhm from ``ac``) and 6% low at ss 1.62 V -40 C
        low R, because above about 1 V the switch runs in weak inversion at 1.62 V and -40 C and the meter's

@@ -85,8 +85,8 @@ sequence and come from the CI run named below.
 | sequencer bench failures (125 checks, 13 cases) | 0 | 0 | | | met |
 | unknown outputs after reset, RTL and routed netlist | 0 | 0 | | | met |
 | sequencer routing violations | 0 | 0 | | | met |
-| sequencer setup and hold slack, slow corner, 5% derate (ns) | at least 0 | 0.35 and 0.61 | | | met |
-| sequencer setup and hold slack, fast corner, 5% derate (ns) | at least 0 | 0.99 and 0.16 | | | met |
+| sequencer setup and hold slack, slow corner, 5% derate (ns) | at least 0 | 0.23 and 0.57 | | | met |
+| sequencer setup and hold slack, fast corner, 5% derate (ns) | at least 0 | 1.01 and 0.15 | | | met |
 
 The trim search of every bench reads `mon` through the test switch, so the code of the schematic run (in
 parentheses) can differ from that of the extracted one. The benches at the crossings of supply, transistor and
@@ -142,7 +142,7 @@ step.
 `vthh` sits 35 mV above the dark level, so latch B weighs injector bit 1 at code 2 and latch A (70 mV) weighs bit 2
 at code 4. `data` is not read at code 2, where it lies within the margin budget of `vthm` for some good parts. The
 window has no upper edge. A part fails for certain below 1.22, 1.24 and 1.17 kOhm (61.7, 61.8 and 61.4 dBOhm) at
-tt, slow_cold and fast_hot, and every part above 2.85 kOhm passes, with every term of the margin budget at its
+tt, slow_cold and fast_hot, and every part above 2.86 kOhm passes, with every term of the margin budget at its
 worst. The self-test screens gross loss of gain, while the 68 dBOhm limit is the tester's step above. No threshold
 can weigh bit 0 with margin in every good part, so the sequence never sets it, and a dead bit 0 goes unseen. The
 datasheet gives the budget of each decision and the coverage.
