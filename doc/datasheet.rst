@@ -369,9 +369,9 @@ samples, which hold every term but the latch's offset, are below.
 =============================  =========  =========  =========  =========  =========
 Condition, 40 samples          A, code 0  B, code 0  B, code 2  A, code 4  B, code 4
 =============================  =========  =========  =========  =========  =========
-fast_hot                       64.3       22.8       27.9       50.5       92.4
-ff 1.98 V 85 C high R          64.6       18.6       53.7       93.2       139.3
-ss 1.62 V -40 C low R          64.8       27.4       16.5       32.6       69.2
+fast_hot                       64.1       22.8       27.9       50.3       93.7
+ff 1.98 V 85 C high R          64.4       18.6       53.8       92.6       139.7
+ss 1.62 V -40 C low R          64.8       27.4       16.4       32.6       69.2
 =============================  =========  =========  =========  =========  =========
 
 The self-test screens gross loss of gain, not the 68 dBOhm limit, which the transimpedance step above screens.
