@@ -377,7 +377,8 @@ ss 1.62 V -40 C low R          64.8       27.4       16.4       32.6       69.2
 The self-test screens gross loss of gain, not the 68 dBOhm limit, which the transimpedance step above screens.
 Between the least good part (2.93 kOhm) and a part at the limit (2.51 kOhm) code 4 moves ``out`` by only 17 mV,
 less than the budget. A part fails for certain when latch A at code 4 reads 0 with every term of the budget against
-it (the residual, the offset, the units at +3.4% and the corner's error at the instant from ``prbs``), that is
+it (the residual, the offset, the units at +3.4% and the corner's error at the instant, kick_decision_mv of ``prbs`` in the clean-clone CI run named in the README:
+2.4, 1.8 and 2.9 mV), that is
 below the lower edge in the table, and every part above 2.86 kOhm passes. A part between the two may
 pass or fail. Both edges are given as the transimpedance that the tester's step reads through the injector.
 
@@ -386,7 +387,7 @@ Corner       Lower edge   Lower edge
 ===========  ===========  =============
 tt           1.22 kOhm    61.7 dBOhm
 slow_cold    1.24 kOhm    61.8 dBOhm
-fast_hot     1.17 kOhm    61.4 dBOhm
+fast_hot     1.21 kOhm    61.6 dBOhm
 ===========  ===========  =============
 
 The self-test sees the defects in the table below, which come from ``make selftest-coverage`` at tt

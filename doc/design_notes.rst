@@ -618,8 +618,9 @@ Kick at the decision instant
 
 With the new load on ``out`` (RA || RB of 4.25 kOhm, the offset copies and the switch) the threshold copy of the
 latches no longer matched, and ``prbs`` gave kick_decision_mv of 7.9, 6.6 and 7.0 mV at tt, slow_cold and
-fast_hot. The copy resistor is now 1.41/17.25 um (R_eq) and its gate capacitor 11.5/2, which gives 2.4, 1.8 and
-4.5 mV.
+fast_hot. The copy resistor is now 1.41/17.25 um (R_eq) and its gate capacitor 11.5/2, which gave 2.4, 1.8 and
+4.5 mV in the release run. With the self-test's present sequence (vthh at 0.935 V) the clean-clone CI run gives
+2.4, 1.8 and 2.9 mV.
 
 Trim search in every bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -244,7 +244,7 @@ mirror_stage extracted (capacitance only) unless another run is named.
        bit 1 at code 2, latch A weighs bit 2 at code 4, and latch A is not read at code 2, where ``vthm`` lies
        within the budget of some good parts. The window has no upper edge. Bit 0 stays unweighed, because a fixed
        threshold between code 1 and code 0 keeps at most 14.6 mV on each side against a budget of about 25 mV.
-       The self-test screens a transimpedance below 1.17 to 1.24 kOhm (61.4 to 61.8 dBOhm) at the corners, and the
+       The self-test screens a transimpedance below 1.21 to 1.24 kOhm (61.6 to 61.8 dBOhm) at the corners, and the
        68 dBOhm row is a tester step: two DC readings of ``mon`` with ``st`` holding code 4 (ST1). The margin
        budget of each decision is in the datasheet.
      - selftest at the three corners and selftest_supply_drift; ``runs/crossings/results.txt`` (every crossing,

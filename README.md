@@ -47,8 +47,8 @@ fast_hot (ff, 1.98 V, 85 C, low R and C). For the rows of the amplifier core the
 bench on the schematics of both blocks, which carry no wire-load estimates once drawn (`signoff sim
 signoff/bioisolink.toml ac loop mirror noise --schematic`). The sign-off command labels every row "on the
 schematic" even where the layout keys put the extracted netlists into the deck; the decks of this run include
-the netlists that Magic extracted. The rows of the injector and the sequencer changed with the self-test's present
-sequence and come from the CI run named below.
+the netlists that Magic extracted. The rows of the injector, the sequencer and the start-up at tt changed with the
+self-test's present sequence and come from the CI run named below.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ sequence and come from the CI run named below.
 | injector transimpedance against the photodiode, read at `mon` (%) | within 5 | -0.41 | -0.98 | -0.41 | met |
 | PRBS7 errors, trimmed at 1.8 V, supply at 1.62 V and 1.98 V | 0 | 0 and 0 | | | met |
 | self-test, trimmed at 1.8 V, supply at 1.62 V and 1.98 V | passes | passes at both | | | met |
-| start-up, distance from the trimmed operating point 3 us after the supply ramp (mV) | at most 2 | 0.26 | 0.35 | 0.18 | met |
+| start-up, distance from the trimmed operating point 3 us after the supply ramp (mV) | at most 2 | 0.24 | 0.35 | 0.18 | met |
 | start-up, `data` in the dark | stays low | low | low | low | met |
 | model bandwidth against the extracted core (%) | within 10 | -3.1 | -1.3 | -1.2 | met |
 | model DC transimpedance against the extracted core (%) | printed | -1.13 | -1.24 | -0.89 | printed |
@@ -96,13 +96,16 @@ resistor corners are recorded in `runs/crossings/results.txt`. Every row holds t
 
 The eye above is from `make plots` (the `prbs` bench at tt in the run of the Results, core extracted), and `make
 eye` draws the same from a `signoff sim` of that bench. The
-comparator's error at the decision instant, in the direction of a wrong decision, is 2.4, 1.8 and 4.5 mV at tt,
-slow_cold and fast_hot (`prbs`, kick_decision_mv, same run). The model rows come from the `model` bench, which
+comparator's error at the decision instant, in the direction of a wrong decision, is 2.4, 1.8 and 2.9 mV at tt,
+slow_cold and fast_hot (`prbs`, kick_decision_mv, in the CI run named below; 4.5 mV at fast_hot in the release
+run, before the present sequence and thresholds). The model rows come from the `model` bench, which
 fits the Verilog-A model to the drawn blocks at each corner and runs it against the `ac` deck on the extracted
 core. The sequencer rows come from the `seq` bench (the RTL in Icarus through d_cosim, around the Verilog-A front
 end and window models in ngspice, and a reset test of the RTL and of the routed netlist) and from the `flow`
 bench (the stock OpenROAD flow at 10 ns, timed at the kit's slow and fast corners). The whole of `.ci/run` took
-1309 s on a clean clone on 8 cores, 1094 s of it the receiver's rows, with the same figures as the release run.
+1364 s on a clean clone on 8 cores with every row and fault in place, the configurations side by side and the
+Python tests beside them (the receiver's rows 1017 s, its four planted faults 267 s). Its figures are those of the
+release run but for the rows named above.
 
 ## Pins
 
@@ -141,7 +144,7 @@ step.
 
 `vthh` sits 35 mV above the dark level, so latch B weighs injector bit 1 at code 2 and latch A (70 mV) weighs bit 2
 at code 4. `data` is not read at code 2, where it lies within the margin budget of `vthm` for some good parts. The
-window has no upper edge. A part fails for certain below 1.22, 1.24 and 1.17 kOhm (61.7, 61.8 and 61.4 dBOhm) at
+window has no upper edge. A part fails for certain below 1.22, 1.24 and 1.21 kOhm (61.7, 61.8 and 61.6 dBOhm) at
 tt, slow_cold and fast_hot, and every part above 2.86 kOhm passes, with every term of the margin budget at its
 worst. The self-test screens gross loss of gain, while the 68 dBOhm limit is the tester's step above. No threshold
 can weigh bit 0 with margin in every good part, so the sequence never sets it, and a dead bit 0 goes unseen. The
@@ -227,8 +230,8 @@ its final value and the sequencer in reset. The clock has ten rising edges befor
 `st` rises, and reset is released half a cycle after the sixth. The `startup` bench shows the way to that
 operating point: the supply ramps from 0 V in 1 us, the clock starts 20 cycles before the check at 4 us, and reset
 is released half a cycle after its sixth rising edge. It compares `out`, `nbias` and `pbias` with the operating point and checks that
-`data` stays low in the dark. In the CI run above, with eight runs side by side, a `prbs` run took 6.4 to 8.1 minutes, a `selftest` run 4.9 to
-6.1 and a `startup` run 1.9 to 2.1 (from the times of each run's deck and log).
+`data` stays low in the dark. In the CI run above, with eight runs side by side, a `prbs` run took 7.2 to 8.2 minutes, a `selftest` run 5.0 to
+6.0 and a `startup` run 2.4 (from the times of each run's deck and log).
 
 | Folder | Contents |
 |---|---|
