@@ -274,6 +274,19 @@ mirror_stage extracted (capacitance only) unless another run is named.
        code 4 while ``mon_en`` and ``st`` are high, so the tester can read it at its own pace.
      - injector_zt (``inject`` reads ``mon`` at 1 GOhm): -0.98% at slow_cold and -1.00% at ss 1.62 V -40 C low R
        (``runs/crossings/results.txt``).
+   * - ST2
+     - Found by reading the routed netlist, not simulated. ``st_done`` decodes the state (DONE is 10, HOLD 11)
+       through one and2b cell, and the two state flops sit on different leaves of the clock tree. When ``st``
+       falls after a tester step, HOLD goes to IDLE (00) with both bits falling, and if bit 0 falls first
+       ``st_done`` passes through DONE for the difference of the two flops' clock arrival and clock-to-Q delays.
+     - low
+     - None in this netlist: the pulse can come only as ``st`` falls after a step with ``mon_en`` high, when
+       ``st_done`` carries no result. The state order IDLE, RUN, HOLD, DONE (00, 01, 10, 11) would make HOLD to
+       IDLE and RUN to DONE one-bit changes, and DONE to IDLE passes through no DONE, so ``st_done`` could not
+       pulse; it is left for the next rebuild of the logic,
+       since a new netlist needs the self-test's records made again. ``en_hi`` is decoded the same way, but the
+       gate of latch B passes it only while ``clk`` is low, and the state changes on the rising edge.
+     - None yet. The ``seq`` bench's hold case runs the RTL, which has no such pulse.
    * - TR1
      - The monitor switch was a transmission gate with its bodies on the rails. At 1.62 V, -40 C both devices are
        off around 0.9 V, the meter read ``mon`` 42 mV low, the search picked code 15 and the trimmed level was
