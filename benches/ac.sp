@@ -12,6 +12,9 @@ cpd in 0 1p
 
 * trim pins and monitor pin
 .include trim_pins.inc
+* bench's ideal decoder
+.include thermometer.inc
+xdec trim0 trim1 trim2 trim3 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 vdd 0 thermometer
 
 * injector pins
 vj0 j0 0 0
@@ -29,7 +32,8 @@ rclk ck clk 50
 ven en 0 0
 ren en en_hi 1k
 
-xafe in out mon mon_en iref inj0 inj1 inj2 trim0 trim1 trim2 trim3 vdd 0 afe
+xafe in out mon mon_en iref inj0 inj1 inj2
++ u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 vdd 0 afe
 xwc out vthm vthh clk en_hi data above vdd 0 window_comparator
 cout out 0 30f
 
@@ -93,6 +97,40 @@ let zt_dbohm = zt_worst
 let bw_mhz = bw_worst/1e6
 let peaking_db = pk_worst
 print zt_dbohm bw_mhz peaking_db
+
+* bandwidth at the ends of the trim range, dark and at 40 uA, beside the figure at the code found
+setplot const
+let bw_ends = vector(2)
+let bw_code = 1e12
+foreach code 0 15
+  alter et0 gain=$code - 2*floor($code/2)
+  alter et1 gain=floor($code/2) - 2*floor($code/4)
+  alter et2 gain=floor($code/4) - 2*floor($code/8)
+  alter et3 gain=floor($code/8)
+  let bw_code = 1e12
+  foreach current 0 40u
+    alter ipd dc=$current
+    ac dec 50 1e3 3e9
+    let zt = vdb(out)
+    meas ac zt_lf find zt at=1e3
+    let floor3 = zt_lf - 3
+    meas ac bw when zt=floor3 fall=1
+    let bw_code = min(bw_code, bw)
+  end
+  if $code = 0
+    let bw_ends[0] = bw_code/1e6
+  else
+    let bw_ends[1] = bw_code/1e6
+  end
+end
+let bw_code0_mhz = bw_ends[0]
+let bw_code15_mhz = bw_ends[1]
+let bw_code_change_pct = 100*(bw_code15_mhz/bw_code0_mhz - 1)
+print bw_code0_mhz bw_code15_mhz bw_code_change_pct
+alter et0 gain=best - 2*floor(best/2)
+alter et1 gain=floor(best/2) - 2*floor(best/4)
+alter et2 gain=floor(best/4) - 2*floor(best/8)
+alter et3 gain=floor(best/8)
 
 * saturation margins at injector code 7 and at 40 uA of light
 alter ipd dc=0

@@ -14,7 +14,8 @@ xbias iref nbias pbias vdd 0 bias_dist
 xrgc in in n1 nbias pbias vdd 0 rgc_input
 xmirror n1 n1 out nbias vdd 0 mirror_stage
 xref vref pg pg nbias vdd 0 reference
-xdac t0 t0 t0 t0 out rset sense vref pbias vdd 0 trim_dac
+xdac t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0
++ out rset sense vref pbias vdd 0 trim_dac
 xmon out mon 0 vdd 0 monitor
 xinj 0 0 0 in nbias vdd 0 injector
 vi sense rset dc 0 ac 0

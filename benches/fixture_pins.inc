@@ -4,6 +4,9 @@ vsup sup 0 {vdd}
 rsup sup 0 1meg
 iref vdd iref 10u
 .include trim_pins.inc
+* bench's ideal decoder
+.include thermometer.inc
+xdec trim0 trim1 trim2 trim3 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 vdd 0 thermometer
 
 * injector pins
 ej0 j0 0 vdd 0 0
@@ -25,4 +28,5 @@ cout out 0 30f
 
 * photodiode
 cpd in 0 1p
-xafe in out mon mon_en iref inj0 inj1 inj2 trim0 trim1 trim2 trim3 vdd 0 afe
+xafe in out mon mon_en iref inj0 inj1 inj2
++ u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 vdd 0 afe

@@ -14,7 +14,8 @@ xbias iref nbias pbias vdd 0 bias_dist
 xrgc in sense n1 nbias pbias vdd 0 rgc_input
 xmirror n1 n1 out nbias vdd 0 mirror_stage
 xref vref pg pg nbias vdd 0 reference
-xdac trim0 trim1 trim2 trim3 out rset rset vref pbias vdd 0 trim_dac
+xdac u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15
++ out rset rset vref pbias vdd 0 trim_dac
 xmon out mon mon_en vdd 0 monitor
 xinj 0 0 0 in nbias vdd 0 injector
 vi sense in dc 0 ac 0
@@ -22,6 +23,9 @@ ii 0 in dc 0 ac 0
 
 * trim pins and monitor pin
 .include trim_pins.inc
+* bench's ideal decoder
+.include thermometer.inc
+xdec trim0 trim1 trim2 trim3 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 vdd 0 thermometer
 
 * idle comparator load
 vthm vm 0 0.97

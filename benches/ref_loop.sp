@@ -14,7 +14,8 @@ xbias iref nbias pbias vdd 0 bias_dist
 xref vref pg drive nbias vdd 0 reference
 xrgc in in n1 nbias pbias vdd 0 rgc_input
 xmirror n1 n1 out nbias vdd 0 mirror_stage
-xdac t0 t0 t0 t0 out rset rset vref pbias vdd 0 trim_dac
+xdac t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0
++ out rset rset vref pbias vdd 0 trim_dac
 xinj 0 0 0 in nbias vdd 0 injector
 xmon out mon 0 vdd 0 monitor
 vi pg drive dc 0 ac 0

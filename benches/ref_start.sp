@@ -15,7 +15,8 @@ ej0 j0 0 vdd 0 0
 rj0 j0 inj 1k
 ipd in 0 dc 0
 cpd in 0 1p
-xafe in out mon 0 iref inj inj inj trim trim trim trim vdd 0 afe
+xafe in out mon 0 iref inj inj inj
++ trim trim trim trim trim trim trim trim trim trim trim trim trim trim trim vdd 0 afe
 cpad mon 0 2p
 rmeter mon 0 10meg
 

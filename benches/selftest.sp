@@ -2,6 +2,7 @@ self-test of the whole receiver from the st pin, from the trimmed operating poin
 .include ../spice/afe.spice
 .include ../spice/window_comparator.spice
 .include ../spice/selftest_seq.spice
+.include ../spice/rx_logic.spice
 .include ../spice/receiver.spice
 
 .param vtrim={vdd} t_period=10n

@@ -2,6 +2,7 @@ start-up of the whole receiver from a supply ramp, against the trimmed operating
 .include ../spice/afe.spice
 .include ../spice/window_comparator.spice
 .include ../spice/selftest_seq.spice
+.include ../spice/rx_logic.spice
 .include ../spice/receiver.spice
 
 .param t_ramp=1u t_period=10n t_check=4u

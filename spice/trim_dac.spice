@@ -1,4 +1,4 @@
-.subckt trim_dac trim0 trim1 trim2 trim3 out rset sense vref pbias vdd vss
+.subckt trim_dac u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 out rset sense vref pbias vdd vss
 
 * error amplifier
 * PMOS input, because vref sits 0.18 V above vss. rset and sense are joined in afe, and the dac_loop
@@ -21,8 +21,10 @@ XMF pdiode ctl rset vss sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=8 AD=5.8 AS=7.25 P
 XRC rset vss vss sky130_fd_pr__res_high_po W=1.41 L=27.7
 * eight units wide at the units' length, so its own mismatch against them is small
 XMD pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 W=147.04 L=2 nf=16 AD=21.32 AS=23.99 PD=151.68 PS=170.64
-* the unit gates (about 4.7 pF) are its capacitor, a corner near 500 kHz
-XRF pdiode ugate vss sky130_fd_pr__res_high_po W=0.35 L=70
+* With the unit gates (about 7 pF) a corner near 35 kHz, ten times below the start-up's own limit, so that the
+* noise of the reference and the converter reaches out only below it. The bypass settles it at start-up.
+XRF pdiode ugate vss sky130_fd_pr__res_xhigh_po W=0.35 L=81
+XB1 pdiode byp ugate vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
 * offset leg
 * A second follower at the current density of the first puts vref on a second set resistor, and four
@@ -31,79 +33,108 @@ XRF pdiode ugate vss sky130_fd_pr__res_high_po W=0.35 L=70
 XMF2 odiode ctl rset2 vss sky130_fd_pr__nfet_01v8 W=25 L=0.5 nf=5 AD=4.35 AS=4.35 PD=28.5 PS=28.5
 XRC2 rset2 vss vss sky130_fd_pr__res_high_po W=1.41 L=53.86
 XMD2 odiode odiode vdd vdd sky130_fd_pr__pfet_01v8 W=14 L=1 nf=2 AD=2.03 AS=4.06 PD=14.58 PS=29.16
-* about 7 pF with the copies' gates. Its kT/C noise reaches out through the copies' gm, so the capacitor is
-* large and the resistor short enough to settle within the 3 us that the start-up allows.
-XRF2 odiode ogate vss sky130_fd_pr__res_high_po W=0.35 L=50
+* about 7 pF with the copies' gates and a corner near 50 kHz. Its kT/C noise and the converter's reach out
+* through the copies' gm only below the corner; the bypass settles it at start-up.
+XRF2 odiode ogate vss sky130_fd_pr__res_xhigh_po W=0.35 L=62
+XB2 odiode byp ogate vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XCO vdd ogate vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=20 nf=2 AD=5.8 AS=11.6 PD=40.58 PS=81.16
 XO1 out ogate vdd vdd sky130_fd_pr__pfet_01v8 W=14 L=1 nf=2 AD=2.03 AS=4.06 PD=14.58 PS=29.16
 XO2 out ogate vdd vdd sky130_fd_pr__pfet_01v8 W=14 L=1 nf=2 AD=2.03 AS=4.06 PD=14.58 PS=29.16
 XO3 out ogate vdd vdd sky130_fd_pr__pfet_01v8 W=14 L=1 nf=2 AD=2.03 AS=4.06 PD=14.58 PS=29.16
 XO4 out ogate vdd vdd sky130_fd_pr__pfet_01v8 W=14 L=1 nf=2 AD=2.03 AS=4.06 PD=14.58 PS=29.16
 
-* thermometer decoder
-* onK is low, switching unit K on, while the code is K or more. With H = trim3 trim2 and L = trim1 trim0,
-* code >= 4i + j is (H > i) or (H >= i and L >= j).
-xl1 trim0 trim1 vss vss vdd vdd l1 sky130_fd_sc_hd__or2_1
-xl3 trim0 trim1 vss vss vdd vdd l3 sky130_fd_sc_hd__and2_1
-xh1 trim2 trim3 vss vss vdd vdd h1 sky130_fd_sc_hd__or2_1
-xh3 trim2 trim3 vss vss vdd vdd h3 sky130_fd_sc_hd__and2_1
-xt1 h1 l1 vss vss vdd vdd on1 sky130_fd_sc_hd__nor2_1
-xt2 h1 trim1 vss vss vdd vdd on2 sky130_fd_sc_hd__nor2_1
-xt3 h1 l3 vss vss vdd vdd on3 sky130_fd_sc_hd__nor2_1
-xt4 trim2 trim3 vss vss vdd vdd on4 sky130_fd_sc_hd__nor2_1
-xt5 h1 l1 trim3 vss vss vdd vdd on5 sky130_fd_sc_hd__a21oi_1
-xt6 h1 trim1 trim3 vss vss vdd vdd on6 sky130_fd_sc_hd__a21oi_1
-xt7 h1 l3 trim3 vss vss vdd vdd on7 sky130_fd_sc_hd__a21oi_1
-xt8 trim3 vss vss vdd vdd on8 sky130_fd_sc_hd__inv_1
-xt9 trim3 l1 h3 vss vss vdd vdd on9 sky130_fd_sc_hd__a21oi_1
-xt10 trim3 trim1 h3 vss vss vdd vdd on10 sky130_fd_sc_hd__a21oi_1
-xt11 trim3 l3 h3 vss vss vdd vdd on11 sky130_fd_sc_hd__a21oi_1
-xt12 trim2 trim3 vss vss vdd vdd on12 sky130_fd_sc_hd__nand2_1
-xt13 h3 l1 vss vss vdd vdd on13 sky130_fd_sc_hd__nand2_1
-xt14 h3 trim1 vss vss vdd vdd on14 sky130_fd_sc_hd__nand2_1
-xt15 h3 l3 vss vss vdd vdd on15 sky130_fd_sc_hd__nand2_1
+* filter bypass
+* byp is high, and XB1 and XB2 short the filters, from the supply ramp or the loss of the bias until a timer
+* has run about 1.5 us on the bias current. pbias copies about 0.1 uA into the diode XNS, and XNP pulls nob
+* down with about 30 times that against the weak pull-up XPU1 and XPU2, so nob is high only while the bias is absent,
+* and then XND empties the timer's capacitor. While the bias is present, XPT charges it with about 0.3 uA,
+* and the inverter drops byp as it passes its threshold.
+XPS nd pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XNS nd nd vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XNP nob nd vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XPU1 nob vss pu vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 AD=0.12 AS=0.12 PD=1.42 PS=1.42
+XPU2 pu vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 AD=0.12 AS=0.12 PD=1.42 PS=1.42
+XND t nob vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XPT t pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XCT t vss sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+XIP byp t vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XIN byp t vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+
+* cascode bias of the steering pairs
+* A third follower sinks 2 vref/(8 Rset)-ish, about 7 uA, through RCAS and the diode DC, a twice-wide copy of a
+* cascode. RCAS is above DC, so DC's source sits where the cascodes' sources must sit, about X = vref RCAS/RC3
+* = 0.3 V under vdd, with the same body effect: the units keep X for their saturation, and a cascode stays
+* saturated while out is below vdd - X less its small overdrive. Low threshold, so that vcas stays above the
+* follower's source at ss, 1.62 V and -40 C.
+XMF3 vcas ctl rset3 vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 AD=1.45 AS=2.9 PD=10.58 PS=21.16
+XRC3 rset3 vss vss sky130_fd_pr__res_high_po W=0.35 L=27.5
+XRCAS vdd pcas vss sky130_fd_pr__res_high_po W=0.35 L=45
+XDC vcas vcas pcas vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 
 * unary units
-* 18.38/2 carries one eighth of the diode, about 3.7 uA (13.6 mV on out) at tt. Each step carries the
-* mismatch of one unit. Switches are minimum length, since they sit in series with a current source.
-XU1 s1 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
-XS1 out on1 s1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XU2 s2 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
-XS2 out on2 s2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XU3 s3 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
-XS3 out on3 s3 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XU4 s4 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
-XS4 out on4 s4 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XU5 s5 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
-XS5 out on5 s5 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XU6 s6 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
-XS6 out on6 s6 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XU7 s7 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
-XS7 out on7 s7 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XU8 s8 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
-XS8 out on8 s8 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XU9 s9 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
-XS9 out on9 s9 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XU10 s10 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
-XS10 out on10 s10 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XU11 s11 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
-XS11 out on11 s11 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XU12 s12 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
-XS12 out on12 s12 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XU13 s13 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
-XS13 out on13 s13 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XU14 s14 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
-XS14 out on14 s14 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XU15 s15 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
-XS15 out on15 s15 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+* 18.38/2 carries one eighth of the diode, about 3.7 uA (13.6 mV on out) at tt. Each step carries the mismatch
+* of one unit. Each unit is steered between out and vss by a pair that stays saturated: the cascode K to out,
+* on vcas, and the dump D to vss, whose gate is the unit's enable. An enable low turns D on and pulls the
+* unit's drain far under vcas, which cuts K off; an enable high turns D off and the current leaves through K.
+* Only K's drain sits on out, at every code, so the bandwidth does not follow the code, and the supply
+* current is the same at every code.
+XU1 d1 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
+XK1 out vcas d1 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XD1 vss u1 d1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XU2 d2 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
+XK2 out vcas d2 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XD2 vss u2 d2 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XU3 d3 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
+XK3 out vcas d3 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XD3 vss u3 d3 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XU4 d4 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
+XK4 out vcas d4 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XD4 vss u4 d4 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XU5 d5 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
+XK5 out vcas d5 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XD5 vss u5 d5 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XU6 d6 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
+XK6 out vcas d6 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XD6 vss u6 d6 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XU7 d7 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
+XK7 out vcas d7 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XD7 vss u7 d7 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XU8 d8 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
+XK8 out vcas d8 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XD8 vss u8 d8 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XU9 d9 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
+XK9 out vcas d9 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XD9 vss u9 d9 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XU10 d10 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
+XK10 out vcas d10 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XD10 vss u10 d10 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XU11 d11 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
+XK11 out vcas d11 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XD11 vss u11 d11 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XU12 d12 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
+XK12 out vcas d12 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XD12 vss u12 d12 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XU13 d13 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
+XK13 out vcas d13 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XD13 vss u13 d13 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XU14 d14 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
+XK14 out vcas d14 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XD14 vss u14 d14 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XU15 d15 ugate vdd vdd sky130_fd_pr__pfet_01v8 W=18.38 L=2 nf=1 AD=5.33 AS=5.33 PD=37.34 PS=37.34
+XK15 out vcas d15 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XD15 vss u15 d15 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
 * wire loads, estimated
 Cw_ctl ctl vss 3f
 Cw_rset rset vss 5f
 Cw_rset2 rset2 vss 5f
+Cw_rset3 rset3 vss 2f
 Cw_pdiode pdiode vss 3f
 Cw_odiode odiode vss 3f
 Cw_ugate ugate vss 10f
 Cw_ogate ogate vss 5f
+Cw_vcas vcas vss 10f
+Cw_t t vss 2f
+Cw_byp byp vss 3f
 Cw_out out vss 8f
 .ends
