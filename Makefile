@@ -8,7 +8,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 include Makefile.seq
 
-.PHONY: all deps gmid stimulus eye layout layout-plot plots selftest-mismatch model-prbs selftest-coverage test pytest signoff clean
+.PHONY: all deps gmid stimulus eye layout layout-plot plots selftest-mismatch model-prbs selftest-coverage noise-budget test pytest signoff clean
 
 all: seq stimulus
 
@@ -76,6 +76,18 @@ selftest-coverage: deps layout
 	-$(COVERAGE_RUN) > build/selftest_coverage.log 2>&1
 	{ echo "make selftest-coverage ($(COVERAGE_RUN))"; echo; cat build/selftest_coverage.log; } \
 		> runs/selftest_coverage/results.txt
+
+NOISE_RUN := $(SIGNOFF) sim --out build/noise_budget runs/noise_budget/noise_budget.toml noise_budget
+NOISE_CORNERS := tt slow_cold fast_hot fast_hot_low_supply ss_low_rc ff_high_rc slow_hot_low_supply
+
+# noise by block at every corner and crossing, a corner without its budget fails the target
+noise-budget: deps layout
+	-$(NOISE_RUN) > build/noise_budget.log 2>&1
+	{ echo "make noise-budget ($(NOISE_RUN))"; echo; \
+	for corner in $(NOISE_CORNERS); do \
+		echo "$$corner"; cat build/noise_budget/spec/noise_budget/$$corner/budget.txt || exit 1; echo; \
+	done; } > build/noise_budget.txt
+	cp build/noise_budget.txt runs/noise_budget/after.txt
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

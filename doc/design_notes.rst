@@ -642,6 +642,55 @@ The fit now puts the rest of the measured admittance on n1 by a Norton correctio
 (``model.loaded_transimpedance``). The corrected mirror gives 168 MHz against 167 MHz injected at n1 of the core,
 and the model lies within 3.1% of the core at the three corners.
 
+Quiet steered trim DAC
+----------------------
+
+The noise of the release came mostly from the reference and the DAC (``runs/noise_budget``, before): at tt the
+reference gave 47.6 nA and the DAC 47.7 nA, beside 55.8 nA of the mirror stage and 41.3 nA of the input stage.
+The reference reaches ``out`` only through the DAC, as noise on the diode currents that the units and the offset
+copies mirror. A degenerated copy still mirrors its diode's current noise one to one, so poly degeneration cuts
+only the filter resistors' and the copies' own noise. It was tried first (0.2 V on each unit's source resistor):
+the noise at tt fell to 87.6 nA with the reference still at 41 nA, and the converter's diode lost the headroom
+that the follower needs at ss, 1.62 V, -40 C, where V_SG of the 18.38/2 units is near 1.25 V.
+
+Gate filters behind a bypass
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The unit gate filter (RF with about 7 pF of unit and diode gates) and the offset gate filter (RF2 with 7 pF) now
+have corners near 35 and 50 kHz, on the kit's 2 kOhm/sq poly (0.35/81 and 0.35/62 um), ten times below the
+release. Through their own resistors they would need about 20 us to settle at start-up, so an NMOS switch (2/0.15)
+shorts each of them while ``byp`` is high. ``byp`` comes from a timer of the DAC's own. A copy of ``pbias`` charges
+a 19 x 19 um MIM capacitor (about 0.75 pF) with about 0.3 uA, and an inverter drops ``byp`` as the capacitor
+passes its threshold, about 1.5 to 2.5 us after the bias appears. While the bias is absent, a weak pull-up
+(four 0.42/8 PMOS in series) holds ``nob`` high against an NMOS sink that mirrors ``pbias``, and ``nob`` empties
+the capacitor, so the timer arms again after every supply ramp and every loss of the bias (a later standby). The
+filters hold the gate voltages that the switches leave on them, so a release must come after the reference and
+the converter have settled. A standby wake needs the bias back, the timer's 1.5 to 2.5 us and the reference's
+own start, and no settling through the resistors.
+
+Steered units
+~~~~~~~~~~~~~
+
+Each unit (18.38/2) feeds a pair that stays saturated: the cascode K (low threshold, 2/0.5) to ``out`` with its
+gate on ``vcas``, and the dump D (2/0.15) to vss with its gate on the unit's enable ``uK``. With ``uK`` low, D
+pulls the unit's drain to about 0.85 V, far under ``vcas`` plus a threshold, and K is off. With ``uK`` high, D is
+off and the unit's current leaves through K. Only K's drain sits on ``out``, at every code, and the supply current
+is the same at every code. ``vcas`` comes from a third follower on ``ctl`` that sinks about 7 uA (vref across
+RC3, 0.35/27.5) through RCAS (0.35/45) and the diode DC (a twice-wide K). RCAS sits above DC, so DC's source
+stands where the cascodes' sources stand, X = vref RCAS/RC3, about 0.3 V under vdd at every supply, with the
+same body effect. The units keep X for their own saturation, and K stays saturated while ``out`` stays below vdd
+- X less K's overdrive (about 1.25 V at 1.62 V, against 1.16 V at injector code 7).
+
+Decoder in the logic
+~~~~~~~~~~~~~~~~~~~~
+
+The thermometer decoder is SystemVerilog (``rtl/trim_decoder.sv``) in one logic block with the sequencer
+(``rtl/rx_logic.sv``), so that one run of the stock flow builds both and CI pays for one flow run. ``trim_dac``
+keeps only analog devices and takes the 15 unit enables. The receiver's benches (``prbs``, ``selftest``,
+``startup``) decode through the routed netlist. The front-end benches, which have no logic, decode through an
+ideal thermometer of the bench (``benches/thermometer.inc``), and the decoder bench checks the routed netlist at
+all 16 codes.
+
 Self-test window
 ----------------
 

@@ -23,8 +23,8 @@ XRC rset vss vss sky130_fd_pr__res_high_po W=1.41 L=27.7
 XMD pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 W=147.04 L=2 nf=16 AD=21.32 AS=23.99 PD=151.68 PS=170.64
 * With the unit gates (about 7 pF) a corner near 35 kHz, ten times below the start-up's own limit, so that the
 * noise of the reference and the converter reaches out only below it. The bypass settles it at start-up.
-XRF pdiode ugate vss sky130_fd_pr__res_xhigh_po W=0.35 L=81
-XB1 pdiode byp ugate vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XRF pdiode ugate vss sky130_fd_pr__res_xhigh_po W=0.35 L=162
+XB1 pdiode byp ugate vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 AD=0.12 AS=0.12 PD=1.42 PS=1.42
 
 * offset leg
 * A second follower at the current density of the first puts vref on a second set resistor, and four
@@ -35,8 +35,8 @@ XRC2 rset2 vss vss sky130_fd_pr__res_high_po W=1.41 L=53.86
 XMD2 odiode odiode vdd vdd sky130_fd_pr__pfet_01v8 W=14 L=1 nf=2 AD=2.03 AS=4.06 PD=14.58 PS=29.16
 * about 7 pF with the copies' gates and a corner near 50 kHz. Its kT/C noise and the converter's reach out
 * through the copies' gm only below the corner; the bypass settles it at start-up.
-XRF2 odiode ogate vss sky130_fd_pr__res_xhigh_po W=0.35 L=62
-XB2 odiode byp ogate vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XRF2 odiode ogate vss sky130_fd_pr__res_xhigh_po W=0.35 L=124
+XB2 odiode byp ogate vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 AD=0.12 AS=0.12 PD=1.42 PS=1.42
 XCO vdd ogate vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=20 nf=2 AD=5.8 AS=11.6 PD=40.58 PS=81.16
 XO1 out ogate vdd vdd sky130_fd_pr__pfet_01v8 W=14 L=1 nf=2 AD=2.03 AS=4.06 PD=14.58 PS=29.16
 XO2 out ogate vdd vdd sky130_fd_pr__pfet_01v8 W=14 L=1 nf=2 AD=2.03 AS=4.06 PD=14.58 PS=29.16
@@ -46,17 +46,19 @@ XO4 out ogate vdd vdd sky130_fd_pr__pfet_01v8 W=14 L=1 nf=2 AD=2.03 AS=4.06 PD=1
 * filter bypass
 * byp is high, and XB1 and XB2 short the filters, from the supply ramp or the loss of the bias until a timer
 * has run about 1.5 us on the bias current. pbias copies about 0.1 uA into the diode XNS, and XNP pulls nob
-* down with about 30 times that against the weak pull-up XPU1 and XPU2, so nob is high only while the bias is absent,
+* down with about 30 times that against the weak pull-up XPU1 to XPU4, so nob is high only while the bias is absent,
 * and then XND empties the timer's capacitor. While the bias is present, XPT charges it with about 0.3 uA,
 * and the inverter drops byp as it passes its threshold.
 XPS nd pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XNS nd nd vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XNP nob nd vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XPU1 nob vss pu vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 AD=0.12 AS=0.12 PD=1.42 PS=1.42
-XPU2 pu vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 AD=0.12 AS=0.12 PD=1.42 PS=1.42
+XPU1 nob vss pu1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 AD=0.12 AS=0.12 PD=1.42 PS=1.42
+XPU2 pu1 vss pu2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 AD=0.12 AS=0.12 PD=1.42 PS=1.42
+XPU3 pu2 vss pu3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 AD=0.12 AS=0.12 PD=1.42 PS=1.42
+XPU4 pu3 vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 AD=0.12 AS=0.12 PD=1.42 PS=1.42
 XND t nob vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XPT t pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XCT t vss sky130_fd_pr__cap_mim_m3_1 W=19 L=19
+XCT t vss sky130_fd_pr__cap_mim_m3_1 W=26 L=26
 XIP byp t vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XIN byp t vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
