@@ -2,7 +2,7 @@ trim dac converter start from a supply ramp, full code
 .include ../spice/afe.spice
 .include ../spice/window_comparator.spice
 
-.param t_ramp=1u t_check=4u
+.param t_ramp=1u t_check=4u t_late=24u
 
 * supply ramp as in the prbs bench
 vdd vdd 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
@@ -32,6 +32,8 @@ cout out 0 30f
 
 vtcheck tcheck 0 {t_check}
 rtcheck tcheck 0 1meg
+vtlate tlate 0 {t_late}
+rtlate tlate 0 1meg
 
 .control
 op
@@ -39,12 +41,21 @@ let settled = v(out)
 let vref_settled = v(xafe.vref)
 set settled = $&settled
 set vref_settled = $&vref_settled
+let half = v(vdd)/2
+set half = $&half
 let check = v(tcheck)
 set check = $&check
-tran 10n $check 0 10n
+let late = v(tlate)
+set late = $&late
+tran 10n $late 0 10n
 meas tran out_check find v(out) at=$check
 meas tran rset_check find v(xafe.rset) at=$check
+meas tran out_late find v(out) at=$late
+* the filter bypass rises with the supply and falls once, at its release
+meas tran release when v(xafe.xdac.byp)=$half fall=1
 let start_error_mv = 1e3*(out_check - $settled)
 let rset_error_mv = 1e3*(rset_check - $vref_settled)
-print start_error_mv rset_error_mv
+let late_error_mv = 1e3*(out_late - $settled)
+let release_us = 1e6*release
+print start_error_mv rset_error_mv late_error_mv release_us
 .endc

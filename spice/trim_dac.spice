@@ -57,7 +57,7 @@ XPU2 pu1 vss pu2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 AD=0.12 AS=0.12 PD=
 XPU3 pu2 vss pu3 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 AD=0.12 AS=0.12 PD=1.42 PS=1.42
 XPU4 pu3 vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 AD=0.12 AS=0.12 PD=1.42 PS=1.42
 XND t nob vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XPT t pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XPT t pbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XCT t vss sky130_fd_pr__cap_mim_m3_1 W=26 L=26
 XIP byp t vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XIN byp t vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
