@@ -11,11 +11,13 @@ module selftest_seq (
   output logic       st_pass
 );
 
+  // Keep this order. HOLD to IDLE and RUN to DONE then change one bit each, so the routed decode of st_done
+  // can't pass through DONE while the state flops switch at different clock arrivals.
   typedef enum logic [1:0] {
     IDLE,
     RUN,
-    DONE,
-    HOLD
+    HOLD,
+    DONE
   } state_t;
 
   typedef struct packed {
