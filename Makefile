@@ -6,11 +6,11 @@ CONFIG := signoff/bioisolink.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-include Makefile.seq
+include Makefile.logic
 
 .PHONY: all deps gmid stimulus eye layout layout-plot plots selftest-mismatch model-prbs selftest-coverage test pytest signoff clean
 
-all: seq stimulus
+all: logic stimulus
 
 deps:
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore -r requirements.txt
@@ -82,7 +82,7 @@ pytest: deps
 
 # The configurations run side by side, so the short ones use the cores that the receiver's last runs leave idle.
 # Each log is printed when every run has ended.
-signoff: build/seq/selftest_seq.spice build/prbs/prbs7.inc layout
+signoff: build/logic/rx_logic.spice build/prbs/prbs7.inc layout
 	@pids=""; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config > build/signoff.$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \

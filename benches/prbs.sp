@@ -1,7 +1,6 @@
 prbs7 at 100 Mb/s through the whole receiver, from the trimmed operating point
 .include ../spice/afe.spice
 .include ../spice/window_comparator.spice
-.include ../spice/selftest_seq.spice
 .include ../spice/rx_logic.spice
 .include ../spice/receiver.spice
 .include prbs7.inc

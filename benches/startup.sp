@@ -1,7 +1,6 @@
 start-up of the whole receiver from a supply ramp, against the trimmed operating point
 .include ../spice/afe.spice
 .include ../spice/window_comparator.spice
-.include ../spice/selftest_seq.spice
 .include ../spice/rx_logic.spice
 .include ../spice/receiver.spice
 

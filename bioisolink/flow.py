@@ -1,4 +1,4 @@
-"""Routing violations and corner slacks of the sequencer from the files of one OpenROAD flow run."""
+"""Routing violations and corner slacks of the receiver logic from the files of one OpenROAD flow run."""
 
 import argparse
 import json
@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-DESIGN = Path("sky130hd/selftest_seq/base")
+DESIGN = Path("sky130hd/rx_logic/base")
 CORNERS = ("slow", "fast")
 # detailed route, then the antenna check after it
 ROUTE_COUNTS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")

@@ -1,4 +1,4 @@
-current_design selftest_seq
+current_design rx_logic
 
 create_clock -name clk -period 10 [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
@@ -31,3 +31,6 @@ set_output_delay -clock clk -min 0.0 [get_ports {inj[*] st_done st_pass}]
 # en_hi gates the clock of latch B while clk is low, so it must settle before the falling edge
 set_output_delay -clock clk -clock_fall -max 1.0 [get_ports en_hi]
 set_output_delay -clock clk -min 0.0 -add_delay [get_ports en_hi]
+
+# The trim pins are static and the unit enables only steer DC currents, so the decoder carries no timing.
+set_false_path -from [get_ports {trim[*]}] -to [get_ports {u[*]}]

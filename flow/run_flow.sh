@@ -5,7 +5,7 @@ root="$(cd "$(dirname "$0")/.." && pwd)"
 [ $# -eq 1 ] || { echo "usage: flow/run_flow.sh RUN_FOLDER" >&2; exit 2; }
 mkdir -p "$1"
 run="$(cd "$1" && pwd)"
-results="$run/results/sky130hd/selftest_seq/base"
+results="$run/results/sky130hd/rx_logic/base"
 kit="${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd"
 
 # fresh run
@@ -25,4 +25,4 @@ fi
 # figures and netlist
 cd "$root"
 python3 -m bioisolink.flow "$run"
-python3 scripts/seq_cdl.py "$results/6_final.cdl" --output "$run/selftest_seq.spice"
+python3 scripts/logic_cdl.py "$results/6_final.cdl" --output "$run/rx_logic.spice"
