@@ -28,4 +28,5 @@ export SETUP_SLACK_MARGIN = 0.3
 export HOLD_SLACK_MARGIN = 0.1
 export OR_SEED = 1
 
+export PRE_GLOBAL_PLACE_TCL = $(FLOW_DIR)/keep_feedthrough.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
