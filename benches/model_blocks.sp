@@ -1,4 +1,5 @@
 * block runs for the front-end model
+.include thermometer.inc
 
 .param ipd_dc=0 ibias_guess=40u
 
@@ -35,7 +36,9 @@ rt1 t1 trim1 1k
 rt2 t2 trim2 1k
 rt3 t3 trim3 1k
 xrefm vrefm pgm pgm nbiasm vdd 0 reference
-xdac trim0 trim1 trim2 trim3 out rset rset vrefm pbiasm vdd 0 trim_dac
+xdecoder trim0 trim1 trim2 trim3 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 vdd 0 thermometer
+xdac u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15
++ out rset rset vrefm pbiasm vdd 0 trim_dac
 xmon out mon 0 vdd 0 monitor
 rmeter mon 0 10meg
 iout 0 out dc 0 ac 0

@@ -24,6 +24,9 @@ CORE_DECK = ROOT / "benches" / "ac.sp"
 CAPACITANCE_AT = 100e6
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+# enables of the trim DAC's units
+UNITS = range(1, 16)
+ENABLES = " ".join(f"u{unit}" for unit in UNITS)
 
 
 class BenchError(Exception):
@@ -148,15 +151,15 @@ def model_deck(osdi, cards, code):
              "rthh vh vthh 1k",
              "rclk 0 clk 50",
              "ren 0 en_hi 1k",
-             "vtrim high 0 {vdd}"]
-    lines += [f"rt{bit} {'high' if code >> bit & 1 else '0'} trim{bit} 1k" for bit in range(4)]
+             "vunit high 0 {vdd}"]
+    lines += [f"ru{unit} {'high' if unit <= code else '0'} u{unit} 1k" for unit in UNITS]
     lines.append(cards)
     for light, current in (("dark", 0), ("light", 40e-6)):
         lines += [f"* {light}",
                   f"iref{light} vdd iref{light} 10u",
                   f"ipd{light} in{light} 0 dc {current:g} ac 1",
                   f"cpd{light} in{light} 0 1p",
-                  f"nfe{light} in{light} out{light} mon{light} 0 iref{light} 0 0 0 trim0 trim1 trim2 trim3 vdd 0 afe_{light}",
+                  f"nfe{light} in{light} out{light} mon{light} 0 iref{light} 0 0 0 {ENABLES} vdd 0 afe_{light}",
                   f"rmon{light} mon{light} 0 10meg",
                   f"xwc{light} out{light} vthm vthh clk en_hi data{light} above{light} vdd 0 window_comparator",
                   f"cout{light} out{light} 0 30f"]

@@ -187,22 +187,21 @@ def trim_code(parameters, supply):
 
 
 def transient_deck(osdi, card, code, stimulus, c_load, stop, supply):
-    bits = [(code >> index) & 1 for index in range(4)]
-    trims = [f"rt{index} {'high' if bit else '0'} trim{index} 1k" for index, bit in enumerate(bits)]
+    enables = [f"ru{unit} {'high' if unit <= code else '0'} u{unit} 1k" for unit in model_bench.UNITS]
     return "\n".join([
         "front-end model, long PRBS with input noise",
         f".param vdd={supply:g}",
         card.strip(),
         "vdd vdd 0 {vdd}",
-        "vtrim high 0 {vdd}",
-        *trims,
+        "vunit high 0 {vdd}",
+        *enables,
         "iref vdd iref 10u",
         "cpd in 0 1p",
         "* photocurrent out of in, as from ipd in 0",
         "apd [%id(in 0)] photodiode",
         f".model photodiode filesource (file=\"{stimulus}\" amploffset=[0] amplscale=[1] timeoffset=0"
         " timescale=1 timerelative=false amplstep=false)",
-        "nfe in out mon 0 iref 0 0 0 trim0 trim1 trim2 trim3 vdd 0 afe_dark",
+        f"nfe in out mon 0 iref 0 0 0 {model_bench.ENABLES} vdd 0 afe_dark",
         "rmon mon 0 10meg",
         f"cload out 0 {c_load:.4g}",
         ".options interp",

@@ -1,9 +1,12 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module afe_model(in, out, mon, mon_en, iref, inj0, inj1, inj2, trim0, trim1, trim2, trim3, vdd, vss);
-  inout in, out, mon, mon_en, iref, inj0, inj1, inj2, trim0, trim1, trim2, trim3, vdd, vss;
-  electrical in, out, mon, mon_en, iref, inj0, inj1, inj2, trim0, trim1, trim2, trim3, vdd, vss;
+module afe_model(in, out, mon, mon_en, iref, inj0, inj1, inj2,
+                 u1, u2, u3, u4, u5, u6, u7, u8, u9, u10, u11, u12, u13, u14, u15, vdd, vss);
+  inout in, out, mon, mon_en, iref, inj0, inj1, inj2,
+        u1, u2, u3, u4, u5, u6, u7, u8, u9, u10, u11, u12, u13, u14, u15, vdd, vss;
+  electrical in, out, mon, mon_en, iref, inj0, inj1, inj2,
+             u1, u2, u3, u4, u5, u6, u7, u8, u9, u10, u11, u12, u13, u14, u15, vdd, vss;
   electrical b, y, z, w;
 
   // defaults are the dark fit at tt
@@ -38,7 +41,7 @@ module afe_model(in, out, mon, mon_en, iref, inj0, inj1, inj2, trim0, trim1, tri
   parameter real g_mon = 0.1e-3 from [0:inf);
   parameter real v_edge = 0.05 from (0:inf);
 
-  real supply, dv, i3, i_r1, code, inject, u;
+  real supply, half, dv, i3, i_r1, code, inject, u;
 
   analog function real bit;
     input v, threshold, width;
@@ -67,9 +70,13 @@ module afe_model(in, out, mon, mon_en, iref, inj0, inj1, inj2, trim0, trim1, tri
     I(z) <+ ddt(V(z))/(`M_TWO_PI*f_m) + V(z)/q_m + V(y) - u;
     I(w) <+ ddt(V(w))/(`M_TWO_PI*f_p) + V(w) - V(y);
 
-    // load, divider and trim DAC
-    code = bit(V(trim0, vss), supply/2, v_edge) + 2*bit(V(trim1, vss), supply/2, v_edge)
-           + 4*bit(V(trim2, vss), supply/2, v_edge) + 8*bit(V(trim3, vss), supply/2, v_edge);
+    // load, divider and trim DAC, one unit for each enable
+    half = supply/2;
+    code = bit(V(u1, vss), half, v_edge) + bit(V(u2, vss), half, v_edge) + bit(V(u3, vss), half, v_edge)
+           + bit(V(u4, vss), half, v_edge) + bit(V(u5, vss), half, v_edge) + bit(V(u6, vss), half, v_edge)
+           + bit(V(u7, vss), half, v_edge) + bit(V(u8, vss), half, v_edge) + bit(V(u9, vss), half, v_edge)
+           + bit(V(u10, vss), half, v_edge) + bit(V(u11, vss), half, v_edge) + bit(V(u12, vss), half, v_edge)
+           + bit(V(u13, vss), half, v_edge) + bit(V(u14, vss), half, v_edge) + bit(V(u15, vss), half, v_edge);
     I(out, vss) <+ (V(out, vss) - k_div*supply - V(w) - ddt(V(w))/(`M_TWO_PI*f_z))/r_eq
                    - i_off - code*i_unit + c_out*ddt(V(out, vss));
 

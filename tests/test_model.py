@@ -216,7 +216,7 @@ def test_compiled_model_follows_the_equations(tmp_path):
         "vtrim high 0 1.8",
         "ipd in 0 dc 0 ac 1",
         "cpd in 0 1p",
-        "nfe in out mon 0 iref 0 0 0 0 high high 0 vdd 0 fe",
+        f"nfe in out mon 0 iref 0 0 0 {' '.join(['high'] * 6 + ['0'] * 9)} vdd 0 fe",
         "rmon mon 0 10meg",
         f"cout out 0 {C_LOAD:g}",
         ".control",
