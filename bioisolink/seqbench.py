@@ -1,4 +1,4 @@
-"""Self-checking bench of the self-test sequencer, and its reset test in Icarus."""
+"""Self-checking bench of the self-test sequencer in the receiver logic, and its reset test in Icarus."""
 
 import argparse
 import math
@@ -15,10 +15,11 @@ import numpy
 from .eye import EyeError, read_waves, rising_edges
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl" / "selftest_seq.sv"
-# written by make seq from the stock flow
-ROUTED = ROOT / "build" / "flow" / "seq" / "results" / "sky130hd" / "selftest_seq" / "base" / "6_final.v"
+RTL = [ROOT / "rtl" / name for name in ("rx_logic.sv", "selftest_seq.sv", "trim_decoder.sv")]
+# written by make logic from the stock flow
+ROUTED = ROOT / "build" / "flow" / "logic" / "results" / "sky130hd" / "rx_logic" / "base" / "6_final.v"
 BENCH = ROOT / "benches" / "seq"
+THERMOMETER = ROOT / "benches" / "thermometer.inc"
 FRONT_END_MODEL = ROOT / "model" / "afe_model.va"
 WINDOW_MODEL = ROOT / "model" / "window_model.va"
 
@@ -449,7 +450,7 @@ def fresh_folder(folder):
 def build_models(folder):
     run_tool(["openvaf", FRONT_END_MODEL, "-o", folder / "afe_model.osdi"], folder, "openvaf_afe.log")
     run_tool(["openvaf", WINDOW_MODEL, "-o", folder / "window_model.osdi"], folder, "openvaf_window.log")
-    run_tool(["iverilog", "-g2012", "-o", folder / "seq_cosim.vvp", BENCH / "seq_cosim.sv", RTL],
+    run_tool(["iverilog", "-g2012", "-o", folder / "seq_cosim.vvp", BENCH / "seq_cosim.sv", *RTL],
              folder, "iverilog_cosim.log")
 
     # d_cosim can hang on a sequencer that vvp can't load, so vvp loads it alone first
@@ -488,6 +489,7 @@ def case_card(case, trim_code):
 def trim(folder, case, beta):
     folder = fresh_folder(folder)
     (folder / "part.inc").write_text(part_card(case, beta))
+    shutil.copy(THERMOMETER, folder)
     deck = folder / "seq_trim.sp"
     shutil.copy(BENCH / "seq_trim.sp", deck)
     levels = parse_trim(run_ngspice(deck, folder))
@@ -514,11 +516,11 @@ def reset_test(folder, netlist):
     defines = []
     if netlist:
         if not ROUTED.is_file():
-            raise SeqBenchError(f"routed netlist {ROUTED} not found (make seq writes it)")
+            raise SeqBenchError(f"routed netlist {ROUTED} not found (make logic writes it)")
         sources += [ROUTED, kit_path("verilog/primitives.v"), kit_path("verilog/sky130_fd_sc_hd.v")]
         defines = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
     else:
-        sources.append(RTL)
+        sources += RTL
     run_tool(["iverilog", "-g2012", *defines, "-o", folder / "reset.vvp", *sources], folder, "iverilog.log")
     return parse_reset_log(run_tool(["vvp", "-n", "reset.vvp"], folder, "vvp.log"))
 

@@ -2,11 +2,13 @@
 
 module seq_reset_tb;
 
-  logic       clk, rst_n, st, mon_en, data, above;
-  wire  [2:0] inj;
-  wire        en_hi, st_done, st_pass;
+  logic        clk, rst_n, st, mon_en, data, above;
+  logic [3:0]  trim;
+  wire  [2:0]  inj;
+  wire         en_hi, st_done, st_pass;
+  wire  [15:1] u;
 
-  selftest_seq sequencer (.*);
+  rx_logic logic_block (.*);
 
   integer seed = 20;
   integer samples = 0;
@@ -27,7 +29,7 @@ module seq_reset_tb;
 
   initial begin
     // power-up with every input unknown
-    {clk, rst_n, st, mon_en, data, above} = 'x;
+    {clk, rst_n, st, mon_en, data, above, trim} = 'x;
     #20;
 
     // reset asserted while the other inputs stay unknown
@@ -41,6 +43,7 @@ module seq_reset_tb;
       mon_en = draw();
       data = draw();
       above = draw();
+      trim = {draw(), draw(), draw(), draw()};
       #5 sample("reset_drawn");
     end
 
@@ -52,6 +55,7 @@ module seq_reset_tb;
       mon_en = draw();
       data = draw();
       above = draw();
+      trim = {draw(), draw(), draw(), draw()};
       #5 clk = 1'b1;
       #5 clk = 1'b0;
       sample("released");
