@@ -14,11 +14,12 @@ to 1.98 V and takes its bias from a 10 uA reference current.
      pd  ------+---->[ rgc_input ]--n1-->[ mirror_stage ]--out--+-->[ window_comparator ]--> data
                |      regulated          level-shifted          |     latch A, latch B   --> above
                |      cascode            mirror, poly load      +--[ monitor ]--> mon     ^ en_hi
-          [ injector ]<-- inj[2:0] --+              [ trim_dac ]<-- trim[3:0]    ^ mon_en
+          [ injector ]<-- inj[2:0] --+              [ trim_dac ]<-- u[15:1]      ^ mon_en
            10 uA units               |               unary, vref/Rset units
                                      |                     ^ vref
-     iref -->[ bias_dist ]--> nbias, pbias --> [ reference ]   [ selftest_seq ]<-- st, rst_n, clk
-                                                 bandgap          kit cells     --> st_done, st_pass
+     iref -->[ bias_dist ]--> nbias, pbias --> [ reference ]   [ rx_logic ]<-- st, rst_n, clk, trim[3:0]
+                                                 bandgap        sequencer, --> st_done, st_pass
+                                                                  decoder  --> inj[2:0], en_hi, u[15:1]
 
 The input stage is a feedforward regulated cascode whose booster lowers the input impedance, so the 1 pF
 photodiode does not set the bandwidth. A PMOS mirror with a level-shifted diode copies the current into a poly

@@ -217,16 +217,26 @@ Its post script reads the stimulus when the run ends and failed with "the clock 
 The eye of that run was measured again against the earlier stimulus (``git show``), which gave 0 errors and
 137.4 mV.
 
-Sequencer netlist
------------------
+Logic netlist
+-------------
 
-The receiver benches simulate the routed sequencer. ``flow/run_flow.sh`` takes ``rtl/selftest_seq.sv`` through
-the kit's stock OpenROAD flow (sky130hd, 10 ns, slow and fast corners with a 5% derate) and writes the routed
-design with ``write_cdl`` and the kit's CDL masters, whose pin order is that of the kit's SPICE cells for all 437
-cells. ``scripts/seq_cdl.py`` then orders the ports, maps ``inj[k]`` to ``injk`` and the supplies to ``vdd`` and
-``vss``, and turns escaped names such as ``regs\[9\]`` into plain ones. It refuses names that would collide,
-also in case alone, since ngspice ignores case. The netlist has 104 cells, 28 of them taps, and two clean builds
-gave the same bytes. Before the flow, a netlist written from Yosys's JSON in the kit's pin order served, because
+The receiver benches simulate the routed logic. ``flow/run_flow.sh`` takes ``rtl/rx_logic.sv``, which holds the
+sequencer (``rtl/selftest_seq.sv``) and the trim DAC's thermometer decoder (``rtl/trim_decoder.sv``), through the
+kit's stock OpenROAD flow as one block (sky130hd, 10 ns, slow and fast corners with a 5% derate) and writes the
+routed design with ``write_cdl`` and the kit's CDL masters, whose pin order is that of the kit's SPICE cells for
+all 437 cells. ``scripts/logic_cdl.py`` then orders the ports, maps bus bits such as ``trim[k]``, ``inj[k]`` and
+``u[k]`` to ``trimk``, ``injk`` and ``uk`` and the supplies to ``vdd`` and ``vss``, and turns escaped names such as
+``sequencer.regs\[9\]`` into plain ones. It refuses names that would collide, also in case alone, since ngspice
+ignores case. The netlist has 124 cells, 30 of them taps, and 973 transistors, against 888 for the sequencer
+alone and 124 for the decoder of 19 kit cells and 15 inverters that it replaces. Two clean builds gave the same
+bytes.
+
+The decoder's ``u8`` is ``trim3`` itself. Yosys puts a buffer between the two ports, ``remove_buffers`` at global
+placement takes it out and leaves an ``assign`` in the routed Verilog, and ``write_cdl`` writes nothing for an
+assign, so the first routed netlist left ``u8`` undriven. The ``decoder`` bench stopped there on a singular matrix
+at ``u8``. A hook before global placement (``flow/keep_feedthrough.tcl``) marks every buffer between an input and
+an output port dont_touch, so that one buffer stays. The decoder's paths are false paths, since the trim pins are
+static and the enables steer DC currents. Before the flow, a netlist written from Yosys's JSON in the kit's pin order served, because
 Yosys ``write_spice`` joins nets with voltage-source jumpers and uses the Liberty pin order.
 
 A first request for ``6_final.cdl`` alone failed with STA-0340, since the flow's CDL step reads ``6_final.sdc``
@@ -497,8 +507,10 @@ edges after the first edge that sees ``st`` (two synchroniser flops, one idle cy
 A hold case raises ``mon_en`` before ``st`` and checks that the injector holds code 4 with latch B idle and no
 result until ``st`` falls.
 The reset test drives every input from 0, 1 or x with a fixed seed and counts unknown output bits in reset and
-over 32 cycles after it, on the RTL and on the routed netlist of ``make seq`` with the kit's functional cell
-models.
+over 32 cycles after it, on the RTL and on the routed netlist of ``make logic`` with the kit's functional cell
+models. The cases run the whole of ``rx_logic``, so the trim code that the search finds reaches the model's 15
+unit enables through the RTL decoder, while the search itself steps the bench decoder ``benches/thermometer.inc``
+on the model.
 
 ``above`` is a keyword of Verilog-AMS, so the window model's output for latch B is named ``high``. ngspice exits 0
 when ``d_cosim`` can't open its ``.vvp`` file and writes waveforms with the outputs held at 0, so the bench fails
@@ -508,6 +520,15 @@ loads the compiled sequencer with ``vvp -n`` before ngspice starts. Parameters i
 logic fault ``tests/faults/code2_expected_pair.patch`` (the pair of code 0 copied to code 2) makes five fail: st_pass
 of the good part, of the high part, of the part with bit 0 dead, of the fresh run after a reset, and of the part
 with bit 1 dead, which then passes.
+
+Decoder bench
+-------------
+
+The ``decoder`` bench (``bioisolink/decbench.py``) steps the trim pins of the routed netlist through the 16 codes
+on the kit's cells at tt and 1.8 V, with the sequencer in reset and ``clk`` low, and reads ``u1`` to ``u15`` at an
+operating point for each code. Each enable must lie within a tenth of the supply of the rail that its code asks
+for. The same 16 codes run on the RTL in Icarus, where an unknown bit fails the bench. A missing code, a line that
+does not parse and any ngspice warning fail it too, since a floating output shows only as a singular matrix.
 
 
 Absolute dark level and unary trim
@@ -521,7 +542,7 @@ with a = RA/(RA + RB) = 0.30 and R_eq = RA || RB of about 4.25 kOhm. ``reference
 0.183 V from a bandgap core, and the converter of ``trim_dac`` holds ``rset`` at ``vref``. I_unit is vref/(8
 Rset) and I_off is four times the current of a second follower into a second set resistor, both on the load's
 poly in its width, so (I_off + n I_unit) R_eq depends on ``vref`` and on ratios of like resistors only. The 15
-units are unary behind a thermometer decoder of kit cells, so a step carries the mismatch of one unit. A test
+units are unary behind the thermometer decoder of the logic, so a step carries the mismatch of one unit. A test
 switch (``monitor``) joins ``out`` to the pin ``mon`` while ``mon_en`` is high, and every trim search reads the
 level there with a DC meter (10 MOhm and 2 pF of pad), as a tester does.
 

@@ -280,13 +280,12 @@ mirror_stage extracted (capacitance only) unless another run is named.
        falls after a tester step, HOLD goes to IDLE (00) with both bits falling, and if bit 0 falls first
        ``st_done`` passes through DONE for the difference of the two flops' clock arrival and clock-to-Q delays.
      - low
-     - None in this netlist: the pulse can come only as ``st`` falls after a step with ``mon_en`` high, when
-       ``st_done`` carries no result. The state order IDLE, RUN, HOLD, DONE (00, 01, 10, 11) would make HOLD to
-       IDLE and RUN to DONE one-bit changes, and DONE to IDLE passes through no DONE, so ``st_done`` could not
-       pulse; it is left for the next rebuild of the logic,
-       since a new netlist needs the self-test's records made again. ``en_hi`` is decoded the same way, but the
-       gate of latch B passes it only while ``clk`` is low, and the state changes on the rising edge.
-     - None yet. The ``seq`` bench's hold case runs the RTL, which has no such pulse.
+     - The state order is now IDLE, RUN, HOLD, DONE (00, 01, 10, 11), taken with the decoder's move into the
+       logic. HOLD to IDLE and RUN to DONE are one-bit changes, and DONE to IDLE passes through no DONE, so
+       ``st_done`` can't pulse. ``en_hi`` can still pulse as DONE returns to IDLE, but the gate of latch B passes
+       it only while ``clk`` is low, and the state changes on the rising edge.
+     - By construction of the encoding. The ``seq`` bench's hold case runs the RTL, which has no such pulse, and
+       the self-test's records of ``runs/`` come from the netlist before it.
    * - TR1
      - The monitor switch was a transmission gate with its bodies on the rails. At 1.62 V, -40 C both devices are
        off around 0.9 V, the meter read ``mon`` 42 mV low, the search picked code 15 and the trimmed level was

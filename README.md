@@ -12,11 +12,12 @@ and a 3-bit current injector lets an on-chip sequencer test the whole chain from
              |      M1..M4, M6, R1      M8:M9, M10..M12,      |     2 x strongarm      --> above
              |      feedforward RGC     CC, RA || RB          |          ^ en_hi
              |                                                +--[ monitor ]--> mon
-        [ injector ]<-- inj[2:0] --+              [ trim_dac ]<-- trim[3:0]   ^ mon_en
+        [ injector ]<-- inj[2:0] --+              [ trim_dac ]<-- u[15:1]     ^ mon_en
          10 uA units               |               unary, vref/Rset units
                                    |                     ^ vref
-   iref -->[ bias_dist ]--> nbias, pbias --> [ reference ]     [ selftest_seq ]<-- st, rst_n, clk
-                                               bandgap            kit cells     --> st_done, st_pass
+   iref -->[ bias_dist ]--> nbias, pbias --> [ reference ]     [ rx_logic ]<-- st, rst_n, clk, trim[3:0]
+                                               bandgap          sequencer, --> st_done, st_pass
+                                                                  decoder  --> inj[2:0], en_hi, u[15:1]
 ```
 
 The input stage is a feedforward modified regulated cascode. M1 is a common-source booster with local feedback
@@ -32,9 +33,9 @@ and the resistor corner. Light raises `out` by about 3.6 kOhm times the photocur
 joins `out` to the pin `mon` while `mon_en` is high, and the trim is read there. Every analog block is a
 hand-written SPICE subcircuit in `spice/` on nfet_01v8, pfet_01v8 and res_high_po (and the kit's vertical PNP in
 `reference`), with junction areas, and with estimated wire loads until the block is drawn (rgc_input and
-mirror_stage are drawn). The DAC's thermometer decoder is made of kit cells. The sequencer is SystemVerilog in
-`rtl/`, taken through the kit's stock OpenROAD flow (sky130hd), and the transistors of its routed netlist are
-simulated with the rest. A Verilog-A model of the front end (`model/afe_model.va`) is fitted to the drawn blocks
+mirror_stage are drawn). The sequencer and the DAC's thermometer decoder are SystemVerilog in `rtl/`, taken
+through the kit's stock OpenROAD flow (sky130hd) as one block, `rx_logic`, and the transistors of its routed
+netlist are simulated with the rest. A Verilog-A model of the front end (`model/afe_model.va`) is fitted to the drawn blocks
 at each corner. The datasheet is `doc/datasheet.rst`.
 
 ## Results
@@ -217,8 +218,8 @@ Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Magic,
 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that everything that failed stands in `signoff/pending` with its reason, and `make test` prints that list.
 `make gmid` writes the gm/ID tables of the kit's devices into `build/gmid`, and `python3 -m bioisolink.headroom`
-prints the slow-corner stacks from them. `make seq` runs the stock flow on the sequencer (`flow/run_flow.sh`) and
-rebuilds its routed transistor netlist `spice/selftest_seq.spice` from the flow's `write_cdl`, and `make stimulus`
+prints the slow-corner stacks from them. `make logic` runs the stock flow on the receiver logic (`flow/run_flow.sh`)
+and rebuilds its routed transistor netlist `spice/rx_logic.spice` from the flow's `write_cdl`, and `make stimulus`
 rebuilds the PRBS7 source `benches/prbs7.inc`. Both are generated and committed. `make plots` redraws the
 datasheet's curves and the layout plots from the sign-off run that `make test` leaves in `build/signoff`. The GDS
 stays in `build/layout`. Longer runs are make targets whose records stay in `runs/`: `make model-prbs` (a
@@ -237,11 +238,11 @@ is released half a cycle after its sixth rising edge. It compares `out`, `nbias`
 |---|---|
 | spice | one subcircuit a block, and the levels afe, window_comparator and receiver |
 | benches | ngspice decks of the sign-off benches |
-| rtl | the sequencer |
-| flow, scripts | the sequencer's stock OpenROAD flow and the step from its CDL to SPICE |
+| rtl | the receiver logic: the sequencer and the trim DAC's thermometer decoder |
+| flow, scripts | the logic's stock OpenROAD flow and the step from its CDL to SPICE |
 | model | Verilog-A models of the front end and of the window comparator |
 | layout | the layout script of the amplifier core and its plot |
-| bioisolink | gm/ID tables, the RGC equations, the eye measurement, the model fit, the sequencer bench and the plots |
+| bioisolink | gm/ID tables, the RGC equations, the eye measurement, the model fit, the sequencer and decoder benches and the plots |
 | signoff | the configurations, the locked limits and the pending list |
 | tests | pytest tests, test inputs (cases) and planted faults |
 | doc | design notes, the design-review table and plots |
