@@ -47,7 +47,10 @@ let check = v(tcheck)
 set check = $&check
 let late = v(tlate)
 set late = $&late
-tran 10n $late 0 10n
+* past t_late, so that a measure at t_late never falls on the last point
+let stop = $late + 100n
+set stop = $&stop
+tran 10n $stop 0 10n
 meas tran out_check find v(out) at=$check
 meas tran rset_check find v(xafe.rset) at=$check
 meas tran out_late find v(out) at=$late

@@ -3,11 +3,11 @@
 * threshold rc copy
 * inn reaches its gate through a copy of the source impedance of out, so a kick from the input pair
 * sees the same impedance on both gates and stays common mode. The resistor is R_eq (about 4.25 kOhm) in the
-* width of the load resistors, so that it tracks their corners. The gate capacitor (about 175 fF) stands
+* width of the load resistors, so that it tracks their corners. The gate capacitor (about 145 fF) stands
 * for the rest of the out load plus the input of the other latch. Its width was set in simulation of the
-* whole front end, which leaves at most 4.5 mV of differential error at the decision instant.
+* whole front end, which leaves at most 4.6 mV of differential error at the decision instant.
 xrcopy inn ref vss sky130_fd_pr__res_high_po W=1.41 L=17.25
-xccopy vss ref vss vss sky130_fd_pr__nfet_01v8 W=11.5 L=2 nf=1 AD=3.335 AS=3.335 PD=23.58 PS=23.58
+xccopy vss ref vss vss sky130_fd_pr__nfet_01v8 W=9.5 L=2 nf=1 AD=2.755 AS=2.755 PD=19.58 PS=19.58
 
 * input pair
 * 2.24 um2 each. The kit scales threshold mismatch up by 1.15 at this size, so the 1.4 um2 of a plain
