@@ -80,10 +80,9 @@ made each figure and which bench. "Extracted" is the receiver with rgc_input and
 their layout (capacitance only) and every other block as its schematic, in the sign-off run ``signoff run
 signoff/bioisolink.toml --release`` (``runs/release/result.txt``), whose figures the CI run of ``make test``
 repeats. "Model" is the Verilog-A front end fitted at each corner in the same run. Figures that name a folder of
-``runs/`` come from that record. The injector's row and the figures of the self-test changed with the self-test's
-present sequence and come from ``signoff sim`` runs of the same benches on the same netlists
-(``runs/crossings/results.txt`` names them), which the CI run of ``make test`` repeats at the three corners.
-Rows with 40 samples give the range over 40 fixed mismatch samples.
+``runs/`` come from that record. Rows with 40 samples give the range over 40 fixed mismatch samples. Two rows
+come from runs before the quiet DAC, whose blocks they do not involve: ``vref`` and the drop from ``out`` to
+``mon`` (the reference, the switch and the level at the code found are unchanged).
 
 .. list-table::
    :header-rows: 1
@@ -97,26 +96,32 @@ Rows with 40 samples give the range over 40 fixed mismatch samples.
      - Source
    * - DC transimpedance, 1 pF photodiode
      - 70.16
-     - 71.22
-     - 72.02
+     - 71.23
+     - 72.01
      - dBOhm
      - extracted, ``ac``
    * - -3 dB bandwidth, 1 pF photodiode, 0 and 40 uA
-     - 243
-     - 249
-     - 265
+     - 273
+     - 279
+     - 279
      - MHz
+     - extracted, ``ac``
+   * - change of the bandwidth from trim code 0 to 15
+     - -4.2
+     - -4.1
+     - -3.8
+     - %
      - extracted, ``ac``
    * - peaking of the transimpedance
      - 0
      - 0
-     - 0.08
+     - 0.38
      - dB
      - extracted, ``ac``
    * - input-referred noise, 1 kHz to 60 MHz (estimate from ``.noise``)
-     - 96.3
-     - 97.0
-     - 97.0
+     - 80.4
+     - 82.2
+     - 84.9
      - nA rms
      - extracted, ``noise``
    * - phase margin of the regulated-cascode loop, 0 and 40 uA
@@ -132,8 +137,8 @@ Rows with 40 samples give the range over 40 fixed mismatch samples.
      - dB
      - extracted, ``loop``
    * - phase margin of the mirror loop, 0 and 40 uA
-     - 59.2
-     - 59.2
+     - 59.3
+     - 59.3
      - 61.3
      - deg
      - extracted, ``mirror``
@@ -144,45 +149,45 @@ Rows with 40 samples give the range over 40 fixed mismatch samples.
      - bits
      - extracted, ``prbs``
    * - vertical eye opening at the slicer input
-     - 128
-     - 145
+     - 129
+     - 146
      - 154
      - mV
      - extracted, ``prbs``
    * - supply power while receiving
      -
-     - 0.901
+     - 0.959
      -
      - mW
      - extracted, ``prbs``
    * - dark level of ``out`` after trim, 40 samples
      - -6.4
      -
-     - 7.4
+     - 7.0
      - mV from 0.9 V
      - extracted, ``trim``
    * - dark level of ``out`` before trim (code 7), 40 samples
-     - -100
+     - -106
      -
      - 80
      - mV from 0.9 V
      - extracted, ``trim``
    * - trim DAC step, largest
-     - 13.18
-     - 13.56
-     - 13.71
+     - 12.97
+     - 13.39
+     - 13.58
      - mV
      - extracted, ``dac``
    * - trim DAC step, largest over 40 samples
-     - 13.07
+     - 12.63
      -
-     - 14.58
+     - 14.25
      - mV
      - extracted, ``dac``
    * - trim DAC span, code 0 to 15
-     - 197
+     - 194
+     - 201
      - 203
-     - 205
      - mV
      - extracted, ``dac``
    * - ``vref``
@@ -190,11 +195,17 @@ Rows with 40 samples give the range over 40 fixed mismatch samples.
      - 183.8
      - 184.2
      - mV
-     - extracted, ``ref_start``
-   * - settling of ``out`` to 1 mV after a code step of 0 to 15 or back
-     -
-     - 3.9
-     - 4.9
+     - extracted, ``ref_start`` before the quiet DAC (the reference is unchanged)
+   * - settling of ``out`` to 1 mV after a code step of 0 to 15
+     - 3.2
+     - 4.2
+     - 4.4
+     - us
+     - extracted, ``runs/trim_settle``
+   * - settling of ``out`` to 1 mV after a code step of 15 to 0
+     - 3.6
+     - 4.2
+     - 5.4
      - ns
      - extracted, ``runs/trim_settle``
    * - drop from ``out`` to ``mon`` into a 10 MOhm meter
@@ -202,7 +213,7 @@ Rows with 40 samples give the range over 40 fixed mismatch samples.
      - 0.39
      - 0.75
      - mV
-     - extracted, ``trim``
+     - extracted, ``trim`` before the quiet DAC
    * - injector transimpedance at code 4 against the photodiode, read at ``mon``
      - -0.98
      - -0.41
@@ -211,26 +222,26 @@ Rows with 40 samples give the range over 40 fixed mismatch samples.
      - extracted, ``inject``
    * - distance from the operating point 3 us after a 1 us supply ramp
      -
-     - 0.26
-     - 0.35
+     - 0.18
+     - 0.39
      - mV
      - extracted, ``startup``
    * - model bandwidth against the extracted core
-     - -3.1
-     - -3.1
-     - -1.2
+     - -1.7
+     - -1.3
+     - -0.6
      - %
      - model, ``model``
    * - model DC transimpedance against the extracted core
-     - -1.24
-     - -1.13
-     - -0.89
+     - -0.97
+     - -0.95
+     - -0.84
      - %
      - model, ``model``
    * - Q factor of a 32,767-bit PRBS15 with input noise
-     - 83
-     - 97
-     - 103
+     - 81
+     - 91
+     - 105
      -
      - model, ``runs/model_prbs``
 
@@ -239,17 +250,95 @@ with a trim found at 1.8 V it passes at 1.62 V and 1.98 V, where PRBS7 also runs
 ``prbs``, extracted, and ``runs/crossings``). The noise figure is an estimate, because
 ngspice has no periodic noise analysis and its devices are silent in transient. The Q factor is set by the
 spread that intersymbol interference leaves at the decision instant, and the bit error ratio that it implies
-lies below 1e-1000 at every corner.
+lies below 1e-1000 at every corner. The bandwidth at trim code 15 lies within 4.2% of that at code 0 at the three
+corners and within 6.8% at every crossing, since the DAC's units are steered and only their cascodes' drains sit
+on ``out`` (``ac``, ``runs/crossings``).
 
-One row of the specification is not met. The trim span reaches 197 mV at slow_cold, 203 mV at tt and 205 mV at
+One row of the specification is not met. The trim span reaches 194 mV at slow_cold, 201 mV at tt and 203 mV at
 fast_hot against 240 mV, because fifteen steps of at most 16 mV reach 240 mV only if every step is exactly 16 mV,
 and the step is set near 13.6 mV so that the largest step over 40 mismatch samples, a row of the project's own
-(at most 16 mV), stays under 15 mV. The trimmed level holds within 7.4 mV of 0.9 V at every corner and crossing
+(at most 16 mV), stays under 15 mV. The trimmed level holds within 7.5 mV of 0.9 V at every corner and crossing
 over 40 samples.
 
-The sequencer, through the stock OpenROAD flow at a 10 ns clock (``flow``), routes with no violation, with a worst
-setup slack of 0.23 ns and hold slack of 0.57 ns at the slow corner and 1.01 ns and 0.15 ns at the fast corner,
+The receiver logic (the sequencer and the trim decoder), through the stock OpenROAD flow at a 10 ns clock
+(``flow``), routes with no violation, with a worst setup slack of 0.30 ns and hold slack of 0.56 ns at the slow
+corner and 1.02 ns and 0.16 ns at the fast corner,
 each with a 5% derate. The drawn blocks take 858.8 um2 (rgc_input) and 1018.6 um2 (mirror_stage).
+
+Noise budget
+~~~~~~~~~~~~
+
+The input-referred noise in the dark, 1 kHz to 60 MHz, summed by block in quadrature from each device's
+contribution to ``.noise`` at the code that the part's own search finds (``make noise-budget``,
+``runs/noise_budget/after.txt``, with rgc_input and mirror_stage extracted and the rest as schematics). The release
+before the quiet DAC is in ``runs/noise_budget/before.txt``. The reference reaches ``out`` only through the DAC's
+gate filters, and the DAC's own noise is mostly that of its four offset copies and the filter resistors' kT/C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Corner
+     - Total
+     - mirror_stage
+     - rgc_input
+     - trim_dac
+     - reference
+     - Total before
+   * - tt
+     - 81.8
+     - 55.8
+     - 41.3
+     - 39.5
+     - 17.0
+     - 97.0
+   * - slow_cold
+     - 79.7
+     - 52.4
+     - 39.5
+     - 41.5
+     - 17.3
+     - 96.3
+   * - fast_hot
+     - 84.9
+     - 59.8
+     - 43.3
+     - 37.9
+     - 16.7
+     - 96.8
+   * - ff 1.62 V 85 C low R
+     - 95.0
+     - 61.7
+     - 43.4
+     - 51.1
+     - 26.2
+     - 120.2
+   * - ss 1.62 V -40 C low R
+     - 88.0
+     - 55.2
+     - 40.3
+     - 49.6
+     - 24.3
+     - 114.8
+   * - ff 1.98 V 85 C high R
+     - 78.0
+     - 56.6
+     - 42.3
+     - 30.9
+     - 11.0
+     - 85.4
+   * - ss 1.62 V 85 C high R
+     - 85.6
+     - 57.5
+     - 42.5
+     - 42.8
+     - 18.8
+     - 102.9
+
+Figures are nA rms. bias_dist adds 4 to 6 nA, and the rest less than 0.2 nA. With 40 uA of light the totals
+differ by at most 1.3 nA, and the noise row takes the larger of the two (82.2, 80.4 and 84.9 nA at the three
+corners). ngspice counts no noise in the kit's 2 kOhm/sq poly, so the DAC's filter resistors are on the
+load's poly, whose noise it counts.
 
 Typical curves
 --------------
@@ -286,10 +375,22 @@ Power-up
 ~~~~~~~~
 
 Hold ``rst_n`` low and ``st`` low, keep the photodiode dark, and start the clock. After the supply reaches its
-value, wait at least 3 us: the bias lines and the DAC's gates are filtered at 350 to 500 kHz, and 3 us after a
-supply ramp of 1 us the operating point lies within 0.35 mV of its final value at every corner (``startup``). The
-bandgap was shown to start from supply ramps of 1 us, 100 us and 1 ms (``startup``, ``ref_start``,
-``runs/crossings``). Hold ``mon_en`` low. ``data`` stays low in the dark from the first clock edge. Release ``rst_n`` away from a rising clock edge.
+value, wait at least 25 us. 3 us after a supply ramp of 1 us the operating point lies within 0.39 mV of its final
+value at every corner (``startup``), while the DAC's gate filters are still bypassed. A timer of the DAC lets the
+bypass go 7.9 to 11.9 us after the bias appears (``dac_start``, corners and crossings), which moves the level by
+less than 0.01 mV. Ramps of 50 to 200 us can let the bypass go while the reference still stands high at a low
+supply, and leave the level up to 11.6 mV off 4 us after the ramp and within 0.06 mV at 24 us
+(``runs/bypass_rearm``), hence the wait of 25 us. The bandgap was shown to start from supply ramps of 1 us,
+100 us and 1 ms (``startup``, ``ref_start``, ``runs/crossings``). Hold ``mon_en`` low. ``data`` stays low in the
+dark from the first clock edge. Release ``rst_n`` away from a rising clock edge.
+
+The bypass arms again whenever the bias current is absent, or the DAC's converter runs under about half or over
+about 1.6 times its current, as after a dip of the supply or a restart of the reference. The level is then
+within 0.12 mV of its operating point 4 us after ``iref`` returns from an absence of 1 to 8 us or the supply
+returns from 3 us at 1.0 V (``dac_wake``, ``dac_dip``, corners and crossings, and ``runs/bypass_rearm``), and
+within 0.44 mV after an absence of 0.5 us. A dip to about 1.2 V, under the
+supply range, that leaves the converter above half its current is not seen, and the level then needs up to
+24 us to come within 0.33 mV.
 
 Trim
 ~~~~
@@ -297,8 +398,9 @@ Trim
 With the photodiode dark and ``rst_n`` low, raise ``mon_en`` and read ``mon`` with a DC meter of 10 MOhm or more.
 Set each code from 0 to 15 on ``trim0`` to ``trim3``, read ``mon`` at each, keep the code whose level lies
 nearest 0.9 V, and lower ``mon_en``. The switch passes ``out`` to ``mon`` with a drop of at most 1 mV into a
-10 MOhm meter. ``out`` settles within 1 mV in a few nanoseconds after a code step, so one reading per code at the
-tester's own pace serves. Every bench of the sign-off trims the part this way. A part trims to codes 6 to 9 at
+10 MOhm meter. After a code step ``out`` settles within 1 mV in a few nanoseconds when units turn off, and in up
+to 4.4 us when units turn on (code 0 to 15, ``runs/trim_settle``), so read ``mon`` 10 us or more after each code
+step. Every bench of the sign-off trims the part this way. A part trims to codes 6 to 9 at
 1.8 V and 27 C, to 11 to 15 at the slow corner and to 1 to 4 at the fast corner. The code is held afterwards, and
 the thresholds then follow the supply as above.
 
@@ -375,12 +477,20 @@ ff 1.98 V 85 C high R          64.4       18.6       53.8       92.6       139.7
 ss 1.62 V -40 C low R          64.8       27.4       16.4       32.6       69.2
 =============================  =========  =========  =========  =========  =========
 
+The budget, the 40-sample margins above and the edges below were taken before the quiet DAC, with the
+release's triode-switched units and the latches' threshold copy at 11.5/2, and were not run again. With the
+present DAC and copy the nominal margins at the corners and crossings (``selftest``, ``runs/crossings``) lie
+within 13 mV of those before, the largest change at fast_hot, where the trim code found moved from 2 to 3 (a shift
+that the residual term covers). The least are 21.2 mV for latch B at code 2 at ss 1.62 V -40 C low R (21.6 mV
+before) and 20.1 mV for latch B at code 0 at tt with the supply at 1.98 V after a trim at 1.8 V. The error at
+the decision instant is now 3.7, 4.4 and 4.6 mV at tt, slow_cold and fast_hot and at most 7.1 mV at the
+crossings (``prbs``, kick_decision_mv).
+
 The self-test screens gross loss of gain, not the 68 dBOhm limit, which the transimpedance step above screens.
 Between the least good part (2.93 kOhm) and a part at the limit (2.51 kOhm) code 4 moves ``out`` by only 17 mV,
 less than the budget. A part fails for certain when latch A at code 4 reads 0 with every term of the budget against
-it (the residual, the offset, the units at +3.4% and the corner's error at the instant, kick_decision_mv of ``prbs`` in the clean-clone CI run named in the README:
-2.4, 1.8 and 2.9 mV), that is
-below the lower edge in the table, and every part above 2.86 kOhm passes. A part between the two may
+it (the residual, the offset, the units at +3.4% and the corner's error at the instant, kick_decision_mv of
+``prbs``: 2.4, 1.8 and 2.9 mV before the quiet DAC), that is below the lower edge in the table, and every part above 2.86 kOhm passes. A part between the two may
 pass or fail. Both edges are given as the transimpedance that the tester's step reads through the injector.
 
 ===========  ===========  =============
@@ -392,7 +502,7 @@ fast_hot     1.21 kOhm    61.6 dBOhm
 ===========  ===========  =============
 
 The self-test sees the defects in the table below, which come from ``make selftest-coverage`` at tt
-(``runs/selftest_coverage``), each planted in a copy of the design. A dead injector bit 0 is not seen, because no
+(``runs/selftest_coverage``, made before the quiet DAC and not run again), each planted in a copy of the design. A dead injector bit 0 is not seen, because no
 threshold between code 1 and code 0 keeps the budget in every good part (half a unit is 14.6 mV at
 ss 1.62 V -40 C low R), so no code of the sequence sets bit 0. The tester's transimpedance step does not see it
 either, since code 4 does not use bit 0. The self-test does not measure the bandwidth.

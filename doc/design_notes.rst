@@ -643,6 +643,11 @@ fast_hot. The copy resistor is now 1.41/17.25 um (R_eq) and its gate capacitor 1
 4.5 mV in the release run. With the self-test's present sequence (vthh at 0.935 V) the clean-clone CI run gives
 2.4, 1.8 and 2.9 mV.
 
+The steered DAC took the on units' drains off ``out``, and the copy no longer matched again: kick_decision_mv
+rose to 7.0, 5.3 and 8.5 mV at tt, slow_cold and fast_hot with the gate capacitor at 11.5/2. ``prbs`` at tt and
+fast_hot on copies of the tree with the gate at 7, 9.5 and 14 um gave 9.3 and 8.1, 3.7 and 4.6, and 10.0 and
+12.1 mV, so the error changes sign between 7 and 9.5 um, and the gate is 9.5/2.
+
 Trim search in every bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -666,41 +671,115 @@ and the model lies within 3.1% of the core at the three corners.
 Quiet steered trim DAC
 ----------------------
 
-The noise of the release came mostly from the reference and the DAC (``runs/noise_budget``, before): at tt the
+The noise of the release came mostly from the reference and the DAC (``runs/noise_budget/before.txt``): at tt the
 reference gave 47.6 nA and the DAC 47.7 nA, beside 55.8 nA of the mirror stage and 41.3 nA of the input stage.
 The reference reaches ``out`` only through the DAC, as noise on the diode currents that the units and the offset
 copies mirror. A degenerated copy still mirrors its diode's current noise one to one, so poly degeneration cuts
-only the filter resistors' and the copies' own noise. It was tried first (0.2 V on each unit's source resistor):
-the noise at tt fell to 87.6 nA with the reference still at 41 nA, and the converter's diode lost the headroom
-that the follower needs at ss, 1.62 V, -40 C, where V_SG of the 18.38/2 units is near 1.25 V.
+only the filter resistors' and the copies' own noise. It was tried first, with 0.2 V on a source resistor of
+each unit and of the diode: the noise at tt fell to 87.6 nA with the reference still at 41 nA, and the diode's
+drain, which the follower needs above ``vref``, fell under it at ss, 1.62 V, -40 C, where V_SG of the 18.38/2
+units is near 1.25 V. The DAC has no degeneration.
 
 Gate filters behind a bypass
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The unit gate filter (RF with about 7 pF of unit and diode gates) and the offset gate filter (RF2 with 7 pF) now
-have corners near 35 and 50 kHz, on the kit's 2 kOhm/sq poly (0.35/81 and 0.35/62 um), ten times below the
-release. Through their own resistors they would need about 20 us to settle at start-up, so an NMOS switch (2/0.15)
-shorts each of them while ``byp`` is high. ``byp`` comes from a timer of the DAC's own. A copy of ``pbias`` charges
-a 19 x 19 um MIM capacitor (about 0.75 pF) with about 0.3 uA, and an inverter drops ``byp`` as the capacitor
-passes its threshold, about 1.5 to 2.5 us after the bias appears. While the bias is absent, a weak pull-up
-(four 0.42/8 PMOS in series) holds ``nob`` high against an NMOS sink that mirrors ``pbias``, and ``nob`` empties
-the capacitor, so the timer arms again after every supply ramp and every loss of the bias (a later standby). The
-filters hold the gate voltages that the switches leave on them, so a release must come after the reference and
-the converter have settled. A standby wake needs the bias back, the timer's 1.5 to 2.5 us and the reference's
-own start, and no settling through the resistors.
+The unit gate filter (RF, 0.35 MOhm, with the unit gates and the MOS capacitor XCU) and the offset gate filter
+(RF2, 0.39 MOhm, with the copies' gates and the MOS capacitors XCO and XCO2) have corners of 56 to 73 kHz and 36
+to 45 kHz at tt, slow_cold, fast_hot and ss 1.62 V 85 C high R, eight to ten times below the release. Through
+their own resistors they would need some 30 us to settle, so an NMOS switch (0.42/0.18) shorts each of them
+while ``byp`` is high. ``byp`` comes from a timer of the DAC's own: a copy of ``pbias`` (1/4, about 0.2 uA)
+charges a 26 x 26 um MIM capacitor (about 1.35 pF), and a Schmitt trigger drops ``byp`` as the capacitor passes
+its upper threshold. The filters hold the gate voltages that the switches leave on them, so the release must
+come after the reference and the converter have settled. Nothing in the part needs the filters settled: with
+``byp`` high the DAC works as before, only noisier. Three conditions empty the capacitor and arm the timer again:
+
+* the bias is absent: a weak pull-up (four 0.42/8 PMOS in series) holds ``nob`` high against an NMOS sink that
+  mirrors ``pbias``;
+* the converter carries under about half its current (``lf``): a copy of the diode's current (XPC1, 2/2)
+  against a sink from the same mirror (XNL);
+* the converter carries over about 1.6 times its current (``hf``): a second copy (XPC2) against a larger sink
+  (XNH).
+
+The ratio of the copied current to the bias copy is 2.65 to 3.5 at the corners and crossings, so ``lf`` fires
+under 0.43 to 0.57 of the operating current and ``hf`` over 1.43 to 1.9 times it. ``dac_start`` finds the
+release 9.3 to 9.7 us after a 1 us supply ramp at the three corners and ``dac_wake`` 9.0 to 9.7 us after
+``iref`` returns from 8 us of absence (7.9 to 11.9 us for both at the crossings), with the level within 0.12 mV
+of its operating point 4 us after either and within 0.01 mV at 24 us. The dips, losses and ramps below come
+from one-off decks recorded in ``runs/bypass_rearm/results.txt``. A wake from a standby needs the bias and the reference back, and no settling
+through the filter resistors.
+
+RF and RF2 are on the load's poly (res_high_po). They were first on the kit's 2 kOhm/sq poly (res_xhigh_po),
+whose body the kit models as a resistor with a voltage-dependent value. ngspice counts such a resistor as
+noiseless and applies none of its temperature coefficient, so the noise budget left the two resistors out: with
+plain resistors of the same value in their place the total at tt was 85.5 nA against 79.2 nA printed. The
+filter resistors' own noise is kT/C on the gates, reached through the units' and copies' gm, so the two gate
+nodes now carry 6.6 pF MOS capacitors (40/20 PMOS, one on ``ugate`` and two on ``ogate``), and the printed
+budget counts the resistors.
+
+Three cuts of the bypass failed. Switches of 2/0.15 kicked both gates 0.25 to 0.3 mV down as they opened, and the
+level stood 1.09 mV high at 4 us at slow_cold (``dac_start``, limit 1 mV), so the switches are 0.42 wide, which
+puts about a fifth of the charge on the gates. A timer of 1.5 to 2.7 us met every start-up row, but when ``iref``
+returned after 8 us of absence, ``vref`` first overshot to 1.9 V, the timer let go 1.65 us later, before the
+reference had settled, and the filters held a level 585 mV high at 4 us at fast_hot (18.6 mV at tt). The timer's
+charging copy went from 1/1 to 1/4. The first pull-up was two 0.42/20 PMOS, a size whose model bin at ss gives a
+negative Pclm, which ngspice reports only with its model check on (the sign-off runs turn it off).
+
+Re-arming the bypass
+~~~~~~~~~~~~~~~~~~~~
+
+The timer first armed again on the absence of the bias alone, and ``nob`` rose only once the bias copy had
+fallen to a twelfth to a 36th of its value. A supply dip with the bias present never armed it: 3 us at 1.0 V
+left the level 216 mV low at slow_cold 4 us after the supply returned (101 mV at tt, ``dac_dip``), and it took
+about 40 us to come within 1 mV through the filters. A loss of ``iref`` of 2.2 to 2.9 us let the reference
+collapse and overshoot as it restarted while ``pbias`` still held, and left the level 56 mV high at 4 us at
+ss 1.62 V 85 C high R (13 mV at slow_cold). At 2.9 us the capacitor was only partly emptied, and ``byp`` let go
+1.46 us after ``iref`` returned, 352 mV high. An inverter without hysteresis let ``byp`` fall twice with 20 mV of
+supply ripple at 5 to 20 MHz. The converter's current window now arms the timer whenever the reference or the
+converter is gross, and the Schmitt trigger keeps one clean fall. ``dac_dip`` holds the level within 0.04 mV
+4 us after both cases at the three corners, and the same bench on the previous DAC gives 12.98 and -215.6 mV at
+slow_cold.
+
+Two cases stay open. A dip to 1.2 V, under the supply range, with the converter still above half its current,
+is not seen at tt, fast_hot and ss 1.62 V 85 C high R: it leaves the level 4 to 56 mV low at 4 us (tt worst,
+10 us at 1.2 V) and within 0.33 mV at 24 us. A supply ramp of 50 to 200 us lets go while the reference, at a
+supply of 1.25 to 1.45 V, stands 0.3 to 0.48 V high, with the converter short of headroom and inside its window:
+the level is up to 11.6 mV off 4 us after the ramp (slow_cold, 50 us) and within 0.06 mV at 24 us. Ramps of 1 to 30 us and of 1 ms stay within 0.6 mV at
+4 us. The power-up procedure waits 25 us after the supply reaches its value for that reason. The window can't be
+narrower than about half and twice the current, because the ratio it compares spans 2.65 to 3.5 over the corners
+before mismatch.
 
 Steered units
 ~~~~~~~~~~~~~
 
 Each unit (18.38/2) feeds a pair that stays saturated: the cascode K (low threshold, 2/0.5) to ``out`` with its
-gate on ``vcas``, and the dump D (2/0.15) to vss with its gate on the unit's enable ``uK``. With ``uK`` low, D
-pulls the unit's drain to about 0.85 V, far under ``vcas`` plus a threshold, and K is off. With ``uK`` high, D is
+gate on ``vcas``, and the dump D (2/0.18) to vss with its gate on the unit's enable ``uK``. With ``uK`` low, D
+pulls the unit's drain to 0.67 to 1.04 V, under ``vcas`` plus a threshold, and K is off. With ``uK`` high, D is
 off and the unit's current leaves through K. Only K's drain sits on ``out``, at every code, and the supply current
-is the same at every code. ``vcas`` comes from a third follower on ``ctl`` that sinks about 7 uA (vref across
-RC3, 0.35/27.5) through RCAS (0.35/45) and the diode DC (a twice-wide K). RCAS sits above DC, so DC's source
-stands where the cascodes' sources stand, X = vref RCAS/RC3, about 0.3 V under vdd at every supply, with the
-same body effect. The units keep X for their own saturation, and K stays saturated while ``out`` stays below vdd
-- X less K's overdrive (about 1.25 V at 1.62 V, against 1.16 V at injector code 7).
+is the same at every code. ``vcas`` comes from a third follower on ``ctl`` that sinks about 7 uA (vref across RC3,
+0.35/27.5) through RCAS (0.35/45) and the diode DC (a twice-wide K). RCAS sits above DC, so DC's source stands
+where the cascodes' sources stand, X = vref RCAS/RC3, about 0.32 V under vdd at every supply, with the same body
+effect. The units keep X for their own saturation, and K stays saturated while ``out`` stays below vdd - X less
+K's overdrive (about 1.2 V at 1.62 V, against 1.18 to 1.23 V at 70 uA). The low threshold keeps ``vcas``
+(0.52 V at slow_cold) well above the follower's source at ``vref``. A first cut with the kit's regular PMOS and
+RCAS under the diode put ``vcas`` at 0.31 V at tt, 0.13 V above ``vref``, and left the units 0.14 V.
+
+An off cascode is cut off from its drain side only. Where ``out`` rises above ``vcas`` plus a threshold, ``out``
+becomes K's source and the off unit draws current out of ``out`` into the dump: 89 nA at 1.1 V and 614 nA at 1.2 V
+per off unit at ss 1.62 V 85 C high R (a DC sweep of ``out`` on the DAC alone, with the dumps at 2/0.15). With code 11 that costs the transimpedance 0.42% at 40 uA and 2.5% at
+70 uA there. Driving K's gate to vdd in an off unit removes it, at the cost of a second enable for each unit, and
+is left for the drawn DAC. The dumps were 2/0.15, a bin that at ff has A2 above 1 and negative Pdibl1 and Pdibl2
+under ngspice's model check, and are 2/0.18.
+
+Every unit draws its current at every code, so the supply power while receiving at tt rose from 0.901 to
+0.959 mW (``prbs``). With the unit drains off ``out`` the peaking at fast_hot rose from 0.08 to 0.38 dB and the
+bandwidth at the code found from 249 to 279 MHz at tt (``ac``, release run).
+
+A code step that turns units on lifts their drains from the dump's level to the cascodes' source, about 0.65 V,
+and their gate-drain capacitance kicks the filtered unit gate. The level then creeps to its value through the
+gate filter and comes within 1 mV 3.2 to 4.4 us after a step from code 0 to 15, against a few nanoseconds with
+the release's filters (``runs/trim_settle``). Turning units off settles in nanoseconds, because their current
+then goes to the dumps. The trim search of the benches reads operating points and does not see it, and the
+tester reads ``mon`` 10 us or more after each step.
 
 Decoder in the logic
 ~~~~~~~~~~~~~~~~~~~~

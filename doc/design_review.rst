@@ -5,7 +5,9 @@ The architecture was reviewed against the requirements before design work (DR ro
 (SR rows), then the first whole receiver was read and run at the corners and crossings (RV rows), and the changed
 plan of the input stage, the output level and the trim DAC was read by a reviewer with no part in it (CR rows).
 The release's plan of the absolute dark level, the unary trim and the monitor switch was read and run the same
-way (TR rows). A case met while the self-test's sequence and its tester step were built is an ST row.
+way (TR rows). A case met while the self-test's sequence and its tester step were built is an ST row. The
+quiet steered DAC's plan (its gate filters and their bypass, the steering pair and the decoder's place) was read
+and run by a reviewer with no part in it (QR rows), and a case met while it was built is a QD row.
 Each row is a case that broke the design, with the fix that the design carries, or the reason for none, and the
 row or run that covers it. Figures of the RV and CR rows come from ``signoff sim`` runs with rgc_input and
 mirror_stage extracted (capacitance only) unless another run is named.
@@ -264,6 +266,38 @@ mirror_stage extracted (capacitance only) unless another run is named.
        tt) and M6 (19.8 mV) are set inside rgc_input, which this release does not change; both still miss the
        aim at the crossings named.
      - zt_dc, loop_pm, saturation_margin; ``runs/crossings/results.txt``.
+   * - RV13
+     - Noise. The input-referred noise at tt rose from 74.7 to 97.0 nA with the release, and at ff 1.62 V 85 C low R
+       from 80.1 to 120.2 nA, at the code found. By block at tt the reference gave 47.6 nA and the DAC 47.7 nA
+       (``runs/noise_budget/before.txt``), most of the rise.
+     - medium
+     - Fixed. The units' and the offset's gate filters sit at 56 to 73 and 36 to 45 kHz, behind a bypass that a
+       timer of the DAC's own opens 7.9 to 11.9 us after the bias appears (corners and crossings) and that arms again whenever the bias is
+       absent or the converter's current leaves its window (QR1, QR2). The filter resistors are on res_high_po,
+       whose noise ngspice counts (QR5), with 6.6 pF MOS capacitors on the gates. Noise at the code found:
+       82.2, 80.4 and 84.9 nA at tt, slow_cold and fast_hot, and 95.0, 88.0, 79.5 and 86.0 nA at ff 1.62 V 85 C low R, ss 1.62 V
+       -40 C low R, ff 1.98 V 85 C high R and ss 1.62 V 85 C high R. By block at tt: mirror_stage 55.8 (55.9
+       before), rgc_input 41.3 (41.3), trim_dac 39.5 (47.7), reference 17.0 (47.6) nA. startup_settled,
+       dac_start and ref_start hold (0.39, -0.10 and 0.0005 mV at worst), and the load divider that sets the
+       supply share (0.30) is unchanged. A wake needs the bias and the reference back and no settling through
+       the filters: 4 us after ``iref`` returns from 8 us of absence the level is within 0.05 mV (dac_wake).
+     - noise (the three corners), ``runs/noise_budget/after.txt`` (``make noise-budget``, seven corners, by
+       block), ``runs/crossings/results.txt``; dac_start, dac_release, dac_wake, dac_rearm, startup_settled,
+       ref_start.
+   * - RV14
+     - The bandwidth falls with the trim code. Each unit was switched by a PMOS in triode between its drain and
+       ``out``, so every unit that was on hung its drain capacitance on ``out``. At ss 1.62 V 85 C high R the
+       bandwidth fell from 244 MHz at code 0 to 135 MHz at code 15 (extracted core, release circuit), and from
+       283 to 155 MHz at tt.
+     - medium
+     - Fixed. Each unit is steered by a saturated pair: a low-threshold cascode on ``vcas`` to ``out`` and a dump
+       to vss on the unit's enable, so only the cascodes' drains sit on ``out`` at every code. From code 0 to
+       code 15 the bandwidth now falls 4.1, 4.2 and 3.8% at tt, slow_cold and fast_hot (283.9 to 272.2,
+       283.0 to 271.2 and 276.5 to 265.9 MHz) and 3.9 to 6.8% at the crossings (5.1% at ss 1.62 V 85 C high R, 244.2 to 231.7 MHz), against an aim of
+       10%. The ``ac``
+       bench prints the bandwidth at codes 0 and 15 beside the figure at the code found. The off cascodes
+       still conduct from ``out`` at 1.62 V (QR4).
+     - bandwidth (``ac`` prints bw_code0_mhz, bw_code15_mhz and bw_code_change_pct), ``runs/crossings``.
    * - ST1
      - The tester's transimpedance step reads ``mon`` at injector codes 0 and 4. With the trim's 10 MOhm meter the
        step came out 16% low at slow_cold (3.37 kOhm against 3.99 kOhm from ``ac``) and 6% low at ss 1.62 V -40 C
@@ -344,3 +378,114 @@ mirror_stage extracted (capacitance only) unless another run is named.
      - low
      - Not fixed; see RV12.
      - ``runs/crossings/results.txt``.
+   * - QR1
+     - A supply dip with the bias present never armed the bypass, since the timer armed on the bias alone: 3 us at
+       1.0 V left the level 216 mV low 4 us after the supply returned at slow_cold (101 mV at tt), and it took
+       about 40 us to come within 1 mV through the filters.
+     - high
+     - Fixed. A copy of the converter's current against two sinks from the bias arms the timer while the
+       converter runs under about half or over about 1.6 times its current. Dips to 1.0 V and below now leave
+       at most 0.03 mV at 4 us. A dip to 1.2 V, under the supply range, with the converter still above half its
+       current, is not seen at tt, fast_hot and ss 1.62 V 85 C high R: 4 to 56 mV low at 4 us, within 0.33 mV at
+       24 us. Not fixed, since a narrower window would trip on the spread of the ratio it compares (2.65 to 3.5
+       over the corners) and on mismatch.
+     - The own row dac_dip (3 us at 1.0 V, every corner); ``runs/bypass_rearm/results.txt`` for dips of 0.3 to
+       1.2 V and 1 to 10 us.
+   * - QR2
+     - A loss of ``iref`` of 2.2 to 2.9 us collapsed the reference while the bias copy still held the timer, and
+       the level stood 56 mV high at 4 us at ss 1.62 V 85 C high R (13 mV at slow_cold). At 2.9 us the timer's
+       capacitor was only partly emptied and ``byp`` let go 1.46 us after ``iref`` returned, 352 mV high. Losses
+       of 1 to 2 us left 1.2 to 3.3 mV at 4 us at every corner.
+     - high
+     - Fixed by the converter's window (QR1). Losses of 1 to 8 us leave at most 0.07 mV at 4 us at ss 1.62 V 85 C
+       high R, slow_cold, tt and tt at 1.62 V, and 0.5 us leaves 0.44 mV.
+     - The own row dac_short_loss (2.5 us, every corner; 12.98 mV at slow_cold on the previous DAC); dac_wake
+       (8 us); ``runs/bypass_rearm/results.txt`` for 0.5 to 8 us.
+   * - QR3
+     - Slow supply ramps. The timer let go during a 30 us ramp at slow_cold with ``vref`` at 0.48 V, 14.1 mV off
+       4 us after the ramp. The datasheet's wait of 3 us rested on a 1 us ramp.
+     - medium
+     - Partly fixed. The window holds the timer while the reference overshoots with the converter in its
+       headroom, so ramps of 1 to 30 us and of 1 ms stay within 0.6 mV at 4 us. Ramps of 50 to 200 us still let
+       go at a supply of 1.25 to 1.45 V with ``vref`` 0.3 to 0.48 V high and the converter short of headroom
+       inside its window: up to 11.6 mV off at 4 us (slow_cold, 50 us), within 0.06 mV at 24 us. The power-up
+       procedure waits 25 us after the supply reaches its value.
+     - ``runs/bypass_rearm/results.txt`` (ramps of 10 us to 1 ms at slow_cold, ss 1.62 V 85 C high R and tt);
+       dac_start and startup_settled for the 1 us ramp.
+   * - QR4
+     - An off cascode is cut off from its drain side only. Where ``out`` rises above ``vcas`` plus a threshold
+       at 1.62 V, the off unit draws current out of ``out``: 89 nA at 1.1 V and 614 nA at 1.2 V per unit at ss
+       1.62 V 85 C high R, which costs the transimpedance 0.42% at 40 uA and 2.5% at 70 uA at code 11.
+     - low
+     - Not fixed. Driving K's gate to vdd in an off unit removes it and needs a second enable for each unit; it is
+       left for the drawn DAC.
+     - zt_dc and injector_zt at the corners and crossings (the loss stays within their margins).
+   * - QR5
+     - ngspice counts the kit's 2 kOhm/sq poly (res_xhigh_po) as noiseless, because the kit models its body as a
+       resistor of voltage-dependent value, and applies none of its temperature coefficient. The printed budget
+       left out RF and RF2: 85.5 nA at tt with plain resistors of the same value against 79.2 nA printed.
+     - medium
+     - Fixed. RF and RF2 are on res_high_po (0.35/350 and 0.35/390 um), and the gate nodes carry 6.6 pF MOS
+       capacitors so that the resistors' kT/C stays small (RF2 13.7 nA at tt).
+     - noise; ``runs/noise_budget/after.txt``.
+   * - QR6
+     - The design notes disagreed with the netlist: the filter corners (42 to 62 and 28 to 40 kHz measured, not
+       17 and 25), the timer's current (0.19 to 0.22 uA), an off unit's drain (0.67 to 1.04 V) and ``out`` at
+       70 uA and 1.62 V (1.18 to 1.23 V).
+     - low
+     - Fixed. The notes give the figures of the present circuit.
+     - By reading.
+   * - QR7
+     - ``byp`` fell twice 30 to 100 ns apart with 20 mV of supply ripple at 5 to 20 MHz at tt, because the
+       inverter had a gain of 77 to 145 and no hysteresis.
+     - low
+     - Fixed. A Schmitt trigger drops ``byp``: one fall with 20 to 100 mV of ripple at 1 to 20 MHz at tt.
+     - ``runs/bypass_rearm/results.txt``.
+   * - QR8
+     - Under ngspice's model check, which the sign-off runs turn off, the dumps (2/0.15) at ff had A2 above 1 and
+       negative Pdibl1 and Pdibl2, and the bypass switches (0.42/0.15) a negative Eta0 at ss.
+     - low
+     - Partly fixed. The dumps are 2/0.18 and the switches 0.42/0.18, clean at ss, tt and slow_cold. At ff the
+       switches' bin still gives Eta0 = -0.0056, and the units and the diode (pfet_01v8 at L = 2, as in the
+       release) give Eta0 = -0.00037. Waived as small negative values of a DIBL term.
+     - A model-check run at tt, slow_cold, fast_hot and ss 1.62 V 85 C high R (``runs/bypass_rearm/results.txt``).
+   * - QR9
+     - ``dac_start`` and ``dac_wake`` measured at the transient's last point, so under ``--at t_on=...`` the
+       measure failed and the rows read "not measured".
+     - low
+     - Fixed. Both run 100 ns past the late check, as ``dac_dip`` does.
+     - dac_start, dac_wake.
+   * - QR10
+     - Layout readiness: the units are single 18.38 um fingers against the diode's sixteen fingers of 9.19 um,
+       and the filter resistors are long.
+     - low
+     - Open for the drawn DAC: units as two fingers of 9.19 um in a common-centroid array with dummies, each pair
+       beside its unit, the resistors folded.
+     - The drawn DAC's LVS and rows.
+   * - QR11
+     - Margins found holding: the units keep 0.28 to 0.33 V across them against 0.09 to 0.12 V of saturation
+       voltage; an off unit leaks at most 0.9 nA into ``out``; a code step of 7 to 8 and back overshoots by at
+       most 0.4 mV and settles in 1.3 to 4.3 ns; the held gates sit within 1.3 uV of their diodes at 85 C;
+       the converter loop keeps 74 to 77 degrees.
+     - low
+     - None needed.
+     - dac_loop_pm, trim_step, ``runs/trim_settle``.
+   * - QD1
+     - With only the cascodes' drains on ``out``, the latches' threshold copy no longer matched the source
+       impedance of ``out``: ``prbs`` gave kick_decision_mv of 7.0, 5.3 and 8.5 mV at tt, slow_cold and fast_hot
+       against 2.4, 1.8 and 2.9 mV before, with 0 errors and an eye of at least 128.9 mV.
+     - medium
+     - Fixed. The copy's gate capacitor went from 11.5/2 to 9.5/2, the best of 7, 9.5, 11.5 and 14 um in ``prbs``
+       at tt and fast_hot (3.7 and 4.6 mV at 9.5 um).
+     - ``prbs`` (kick_decision_mv) at the corners and crossings; the selftest margins.
+   * - QD2
+     - A trim code step from 0 to 15 lifts the fifteen unit drains from the dump's level (about 0.85 V) to the
+       cascodes' source (about 0.3 V under vdd), and their gate-drain capacitance kicks the filtered unit gate.
+       The level then creeps up through the gate filter and comes within 1 mV 3.2 to 4.4 us after the step at
+       the three corners. The step from 15 to 0 settles in 3.6 to 5.4 ns, since the units' current then goes to
+       the dumps.
+     - low
+     - Not fixed. The trim is static, and the tester reads ``mon`` at its own pace (the datasheet asks for 10 us
+       after a code step). Dump gates driven to ``vcas`` instead of vss would hold the off drains where the on
+       drains sit, and are left for the drawn DAC with QR4.
+     - ``runs/trim_settle`` (20 us at each code; its own limit of 1 us for the step up is missed).

@@ -29,10 +29,13 @@ CC), and M9 copies it into a poly load (RA to vss, RB to vdd) that sets the tran
 current of M9, so the dark level of `out` is 0.30 of the supply plus the DAC current times RA || RB. `reference`
 is a bandgap on the kit's PNP that gives `vref` (0.183 V), and the DAC's converter turns it into a fixed offset
 current and 15 unary unit currents on the load's poly, so 0.70 of the level and the step hold against the supply
-and the resistor corner. Light raises `out` by about 3.6 kOhm times the photocurrent. A test switch (`monitor`)
+and the resistor corner. Each unit is steered by a cascode to `out` or a dump to vss, so only the cascodes' drains
+sit on `out` and the bandwidth holds at every code. The units' and the offset's gate filters sit near 60 and
+40 kHz for low noise, and a timer of the DAC's own shorts them for 8 to 12 us after the bias appears, and again
+after any loss of the bias or gross error of the DAC's converter. Light raises `out` by about 3.6 kOhm times the photocurrent. A test switch (`monitor`)
 joins `out` to the pin `mon` while `mon_en` is high, and the trim is read there. Every analog block is a
 hand-written SPICE subcircuit in `spice/` on nfet_01v8, pfet_01v8 and res_high_po (and the kit's vertical PNP in
-`reference`), with junction areas, and with estimated wire loads until the block is drawn (rgc_input and
+`reference`, and pfet_01v8_lvt, res_xhigh_po and cap_mim_m3_1 in `trim_dac`), with junction areas, and with estimated wire loads until the block is drawn (rgc_input and
 mirror_stage are drawn). The sequencer and the DAC's thermometer decoder are SystemVerilog in `rtl/`, taken
 through the kit's stock OpenROAD flow (sky130hd) as one block, `rx_logic`, and the transistors of its routed
 netlist are simulated with the rest. A Verilog-A model of the front end (`model/afe_model.va`) is fitted to the drawn blocks
@@ -41,72 +44,84 @@ at each corner. The datasheet is `doc/datasheet.rst`.
 ## Results
 
 Every figure below comes from the sign-off run `signoff run signoff/bioisolink.toml --release`
-(`runs/release/result.txt`), which runs the same benches as `make test` and whose figures the CI run on a clean
-clone repeats, with rgc_input and mirror_stage extracted from their layout (capacitance only) and every other
-block as its schematic, at the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and
-fast_hot (ff, 1.98 V, 85 C, low R and C). For the rows of the amplifier core the figure in parentheses is the same
-bench on the schematics of both blocks, which carry no wire-load estimates once drawn (`signoff sim
-signoff/bioisolink.toml ac loop mirror noise --schematic`). The sign-off command labels every row "on the
-schematic" even where the layout keys put the extracted netlists into the deck; the decks of this run include
-the netlists that Magic extracted. The rows of the injector, the sequencer and the start-up at tt changed with the
-self-test's present sequence and come from the CI run named below.
+(`runs/release/result.txt`, with its table in `runs/release/table.md`), which runs the same benches as `make test`
+and whose figures the CI run on a clean clone repeats, with rgc_input and mirror_stage extracted from their layout
+(capacitance only) and every other block as its schematic, at the corners tt (1.8 V, 27 C), slow_cold (ss,
+1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). For the rows of the amplifier core the
+figure in parentheses is the same bench on the schematics of both blocks, which carry no wire-load estimates
+once drawn (`signoff sim signoff/bioisolink.toml ac loop mirror noise --schematic`). The sign-off command labels
+every row "on the schematic" even where the layout keys put the extracted netlists into the deck; the decks of
+this run include the netlists that Magic extracted.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| trim code found by the search through `mon` | | 8 (7) | 13 (13) | 2 (2) | printed |
-| DC transimpedance (dBOhm) | at least 68 | 71.22 (71.18) | 72.02 (71.96) | 70.16 (70.09) | met |
-| -3 dB bandwidth, 1 pF photodiode (MHz) | at least 60 (stretch 90) | 249 (282) | 243 (273) | 265 (294) | met |
-| peaking (dB) | at most 1.5 | 0 (0) | 0 (0) | 0.08 (0.11) | met |
+| trim code found by the search through `mon` | | 8 (7) | 13 (13) | 3 (2) | printed |
+| DC transimpedance (dBOhm) | at least 68 | 71.23 (71.18) | 72.01 (71.97) | 70.16 (70.11) | met |
+| -3 dB bandwidth, 1 pF photodiode (MHz) | at least 60 (stretch 90) | 279 (317) | 273 (317) | 275 (309) | met |
+| bandwidth at trim codes 0 and 15 (MHz) | printed, aim within 10% | 284 and 272 | 283 and 271 | 277 and 266 | -4.1, -4.2, -3.8% |
+| peaking (dB) | at most 1.5 | 0 (0.06) | 0 (0) | 0.38 (0.43) | met |
 | RGC loop phase margin, 0 and 40 uA (deg) | at least 45 | 53.7 (55.2) | 57.3 (58.0) | 59.5 (61.6) | met |
 | RGC loop DC gain, the lower of 0 and 40 uA (dB) | at least 6 | 9.41 (9.42) | 10.10 (10.28) | 7.79 (7.72) | met |
-| mirror loop phase margin, 0 and 40 uA (deg) | at least 45 | 59.2 (61.4) | 59.2 (61.2) | 61.3 (63.5) | met |
-| input-referred noise, 1 kHz to 60 MHz, .noise estimate (nA) | at most 150 | 97.0 (95.2) | 96.3 (96.5) | 96.8 (96.8) | met |
+| mirror loop phase margin, 0 and 40 uA (deg) | at least 45 | 59.3 (61.4) | 59.3 (61.2) | 61.3 (63.5) | met |
+| input-referred noise, 1 kHz to 60 MHz, .noise estimate (nA) | at most 150, aim 85 | 82.2 (81.6) | 80.4 (80.7) | 84.9 (84.2) | met |
 | least saturation margin, code 7 and 40 uA (mV) | at least 0 | 283 (283) | 19.8 (23.9) | 205 (205) | met |
 | PRBS7 errors at 100 Mb/s, 0 to 40 uA | 0 | 0 | 0 | 0 | met |
-| vertical eye opening (mV) | at least 60 | 145 | 154 | 128 | met |
-| supply power while receiving (mW) | at most 1.1 | 0.901 | | | met |
+| vertical eye opening (mV) | at least 60 | 146 | 154 | 129 | met |
+| comparator error at the decision instant (mV) | printed | 3.7 | 4.4 | 4.6 | printed |
+| supply power while receiving (mW) | at most 1.1 | 0.959 | | | met |
 | self-test from the st pin | passes | passes | passes | passes | met |
-| level after trim, 40 mismatch samples (mV) | within 15 of 0.9 V | -6.2 to 5.2 | -5.7 to 7.4 | -6.4 to 5.7 | met |
+| level after trim, 40 mismatch samples (mV) | within 15 of 0.9 V | -6.3 to 6.9 | -5.5 to 7.0 | -6.4 to 7.0 | met |
 | level after trim, ff at 1.62 V 85 C, 40 samples (mV) | within 15 of 0.9 V | | | -6.1 to 7.1 | met |
-| level before trim (code 7), 40 mismatch samples (mV) | printed | -27 to 9 | -100 to -59 | 47 to 80 | printed |
-| trim DAC span (mV) | at least 240 | 203 | 197 | 205 | not met, out of reach, pending |
-| largest trim DAC step (mV) | at most 16 | 13.56 | 13.18 | 13.71 | met |
-| largest trim DAC step, 40 mismatch samples (mV) | at most 16 | 13.39 to 14.49 | 13.07 to 14.28 | 13.51 to 14.58 | met |
-| trim DAC loop phase margin, codes 0 and 15 (deg) | at least 45 | 75.5 | 74.1 | 76.6 | met |
-| trim DAC output 4 us after the supply ramp, code 15 (mV) | within 1 | -0.10 | -0.49 | -0.02 | met |
+| level before trim (code 7), 40 mismatch samples (mV) | printed | -33 to 10 | -106 to -58 | 41 to 80 | printed |
+| trim DAC span (mV) | at least 240 | 201 | 194 | 203 | not met, out of reach, pending |
+| largest trim DAC step (mV) | at most 16 | 13.39 | 12.97 | 13.58 | met |
+| largest trim DAC step, 40 mismatch samples (mV) | at most 16 | 13.07 to 14.14 | 12.63 to 13.88 | 13.25 to 14.25 | met |
+| trim DAC loop phase margin, codes 0 and 15 (deg) | at least 45 | 75.8 | 74.4 | 76.9 | met |
+| trim DAC output 4 us after the supply ramp, code 15 (mV) | within 1 | -0.04 | -0.10 | -0.01 | met |
+| trim DAC output 24 us after the supply ramp, filter bypass released (mV) | within 1 | 0.002 | 0.005 | 0.001 | met |
+| trim DAC output 4 us after iref returns from 8 us of absence (mV) | within 1 | 0.034 | 0.046 | 0.020 | met |
+| filter bypass armed again at the end of that absence | armed | armed | armed | armed | met |
+| trim DAC output 4 us after iref returns from 2.5 us of absence (mV) | within 1 | 0.028 | 0.036 | 0.016 | met |
+| trim DAC output 4 us after 3 us of supply at 1.0 V (mV) | within 1 | -0.005 | -0.018 | -0.003 | met |
 | reference loop phase margin (deg) | at least 45 | 68.2 | 57.7 | 73.6 | met |
 | vref 20 us after a 100 us supply ramp, 40 samples (mV) | within 1 | within 0.0005 | within 0.0005 | within 0.0005 | met |
 | injector transimpedance against the photodiode, read at `mon` (%) | within 5 | -0.41 | -0.98 | -0.41 | met |
 | PRBS7 errors, trimmed at 1.8 V, supply at 1.62 V and 1.98 V | 0 | 0 and 0 | | | met |
 | self-test, trimmed at 1.8 V, supply at 1.62 V and 1.98 V | passes | passes at both | | | met |
-| start-up, distance from the trimmed operating point 3 us after the supply ramp (mV) | at most 2 | 0.24 | 0.35 | 0.18 | met |
+| start-up, distance from the trimmed operating point 3 us after the supply ramp (mV) | at most 2 | 0.18 | 0.39 | 0.18 | met |
 | start-up, `data` in the dark | stays low | low | low | low | met |
-| model bandwidth against the extracted core (%) | within 10 | -3.1 | -1.3 | -1.2 | met |
-| model DC transimpedance against the extracted core (%) | printed | -1.13 | -1.24 | -0.89 | printed |
+| model bandwidth against the extracted core (%) | within 10 | -1.3 | -1.7 | -0.6 | met |
+| trim decoder outputs off their rail, 16 codes, routed netlist and RTL | 0 | 0 | | | met |
 | sequencer bench failures (125 checks, 13 cases) | 0 | 0 | | | met |
 | unknown outputs after reset, RTL and routed netlist | 0 | 0 | | | met |
-| sequencer routing violations | 0 | 0 | | | met |
-| sequencer setup and hold slack, slow corner, 5% derate (ns) | at least 0 | 0.23 and 0.57 | | | met |
-| sequencer setup and hold slack, fast corner, 5% derate (ns) | at least 0 | 1.01 and 0.15 | | | met |
+| logic routing violations | 0 | 0 | | | met |
+| logic setup and hold slack, slow corner, 5% derate (ns) | at least 0 | 0.30 and 0.56 | | | met |
+| logic setup and hold slack, fast corner, 5% derate (ns) | at least 0 | 1.02 and 0.16 | | | met |
 
 The trim search of every bench reads `mon` through the test switch, so the code of the schematic run (in
-parentheses) can differ from that of the extracted one. The benches at the crossings of supply, transistor and
-resistor corners are recorded in `runs/crossings/results.txt`. Every row holds there but the span.
+parentheses) can differ from that of the extracted one. The noise aim of 85 nA at the three corners and 100 nA at
+the crossings is the project's own, and the noise by block before and after the quiet DAC is in
+`runs/noise_budget` (`make noise-budget`) and in the datasheet. The benches at the crossings of supply,
+transistor and resistor corners, with ss 1.62 V 85 C high R and C among them, are recorded in
+`runs/crossings/results.txt`: every row holds there but the span, the noise stays at or below 95.0 nA, and the
+bandwidth at code 15 within 6.8% of that at code 0.
 
 ![PRBS7 eye at tt](doc/plots/eye_tt.png)
 
 The eye above is from `make plots` (the `prbs` bench at tt in the run of the Results, core extracted), and `make
-eye` draws the same from a `signoff sim` of that bench. The
-comparator's error at the decision instant, in the direction of a wrong decision, is 2.4, 1.8 and 2.9 mV at tt,
-slow_cold and fast_hot (`prbs`, kick_decision_mv, in the CI run named below; 4.5 mV at fast_hot in the release
-run, before the present sequence and thresholds). The model rows come from the `model` bench, which
-fits the Verilog-A model to the drawn blocks at each corner and runs it against the `ac` deck on the extracted
-core. The sequencer rows come from the `seq` bench (the RTL in Icarus through d_cosim, around the Verilog-A front
-end and window models in ngspice, and a reset test of the RTL and of the routed netlist) and from the `flow`
-bench (the stock OpenROAD flow at 10 ns, timed at the kit's slow and fast corners). The whole of `.ci/run` took
-1364 s on a clean clone on 8 cores with every row and fault in place, the configurations side by side and the
-Python tests beside them (the receiver's rows 1017 s, its four planted faults 267 s). Its figures are those of the
-release run but for the rows named above.
+eye` draws the same from a `signoff sim` of that bench. The comparator's error at the decision instant, in the
+direction of a wrong decision, is 3.7, 4.4 and 4.6 mV at tt, slow_cold and fast_hot (`prbs`, kick_decision_mv).
+The model rows come from the `model` bench, which fits the Verilog-A model to the drawn blocks at each corner and
+runs it against the `ac` deck on the extracted core. The sequencer rows come from the `seq` bench (the RTL in
+Icarus through d_cosim, around the Verilog-A front end and window models in ngspice, and a reset test of the RTL
+and of the routed netlist), the decoder row from the `decoder` bench (the routed logic at every trim code), and
+the slack rows from the `flow` bench (the stock OpenROAD flow at 10 ns, timed at the kit's slow and fast
+corners). The whole of `.ci/run` took @CITIME@ on a clean clone on 8 cores with every row and fault in place, the
+configurations side by side and the Python tests beside them.
+
+The self-test's 40-sample records (`runs/selftest_mismatch`) and its defect coverage (`runs/selftest_coverage`)
+were made before the quiet DAC, with the release's triode-switched units and the latches' threshold copy at
+11.5/2, and were not run again. The patch of the low load was re-based onto the present DAC and has not been run.
 
 ## Pins
 
