@@ -247,7 +247,7 @@ its final value and the sequencer in reset. The clock has ten rising edges befor
 `st` rises, and reset is released half a cycle after the sixth. The `startup` bench shows the way to that
 operating point: the supply ramps from 0 V in 1 us, the clock starts 20 cycles before the check at 4 us, and reset
 is released half a cycle after its sixth rising edge. It compares `out`, `nbias` and `pbias` with the operating point and checks that
-`data` stays low in the dark. In the CI run above, with eight runs side by side, a `prbs` run took 7.2 to 8.2 minutes, a `selftest` run 5.0 to
+`data` stays low in the dark. In a CI run before the quiet DAC, with eight runs side by side, a `prbs` run took 7.2 to 8.2 minutes, a `selftest` run 5.0 to
 6.0 and a `startup` run 2.4 (from the times of each run's deck and log).
 
 | Folder | Contents |
