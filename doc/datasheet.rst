@@ -42,7 +42,7 @@ iref                   analog in    10 uA reference current into the receiver
 vthm                   analog in    data threshold, 0.97 V at the trim supply
 vthh                   analog in    self-test threshold, 0.935 V at the trim supply
 mon_en                 in           closes the test switch from ``out`` to ``mon`` while high, and makes
-                                   ``st`` hold injector code 4
+                                    ``st`` hold injector code 4
 clk                    in           100 MHz sampling clock
 trim0 to trim3         in           static dark-level trim code, trim0 the least significant bit
 st                     in           self-test start, active high, may change at any time
@@ -472,14 +472,14 @@ samples, which hold every term but the latch's offset, are below.
 =============================  =========  =========  =========  =========  =========
 Condition, 40 samples          A, code 0  B, code 0  B, code 2  A, code 4  B, code 4
 =============================  =========  =========  =========  =========  =========
-fast_hot                       64.1       22.8       27.9       50.3       93.7
-ff 1.98 V 85 C high R          64.4       18.6       53.8       92.6       139.7
-ss 1.62 V -40 C low R          64.8       27.4       16.4       32.6       69.2
+fast_hot                       63.5       22.8       24.9       49.3       88.8
+ff 1.98 V 85 C high R          63.1       18.5       52.7       95.5       140.1
+ss 1.62 V -40 C low R          64.1       27.0       16.3       33.4       70.2
 =============================  =========  =========  =========  =========  =========
 
-The budget, the 40-sample margins above and the edges below were taken before the quiet DAC, with the
-release's triode-switched units and the latches' threshold copy at 11.5/2, and were not run again. With the
-present DAC and copy the nominal margins at the corners and crossings (``selftest``, ``runs/crossings``) lie
+The 40-sample margins above come from ``make selftest-mismatch`` on the quiet DAC. The budget and the edges
+below were taken before it, with the release's triode-switched units and the latches' threshold copy at 11.5/2,
+and were not derived again. With the present DAC and copy the nominal margins at the corners and crossings (``selftest``, ``runs/crossings``) lie
 within 13 mV of those before, the largest change at fast_hot, where the trim code found moved from 2 to 3 (a shift
 that the residual term covers). The least are 21.2 mV for latch B at code 2 at ss 1.62 V -40 C low R (21.6 mV
 before) and 20.1 mV for latch B at code 0 at tt with the supply at 1.98 V after a trim at 1.8 V. The error at
@@ -502,7 +502,7 @@ fast_hot     1.21 kOhm    61.6 dBOhm
 ===========  ===========  =============
 
 The self-test sees the defects in the table below, which come from ``make selftest-coverage`` at tt
-(``runs/selftest_coverage``, made before the quiet DAC and not run again), each planted in a copy of the design. A dead injector bit 0 is not seen, because no
+(``runs/selftest_coverage``), each planted in a copy of the design. A dead injector bit 0 is not seen, because no
 threshold between code 1 and code 0 keeps the budget in every good part (half a unit is 14.6 mV at
 ss 1.62 V -40 C low R), so no code of the sequence sets bit 0. The tester's transimpedance step does not see it
 either, since code 4 does not use bit 0. The self-test does not measure the bandwidth.

@@ -251,7 +251,7 @@ mirror_stage extracted (capacitance only) unless another run is named.
        budget of each decision is in the datasheet.
      - selftest at the three corners and selftest_supply_drift; ``runs/crossings/results.txt`` (every crossing,
        with its margins); ``runs/selftest_mismatch`` (40 of 40 samples pass at each of fast_hot, ff_high_rc and
-       ss_low_rc, with least margins of 18.6 mV for latch B at code 0 at ff_high_rc and 16.4 mV at code 2 at
+       ss_low_rc, with least margins of 18.5 mV for latch B at code 0 at ff_high_rc and 16.3 mV at code 2 at
        ss_low_rc); ``runs/selftest_coverage`` (seven planted defects, six seen, injector bit 0 open missed); the
        fault ``injector_bit1_open.patch`` on the row selftest_tt of ``signoff/bioisolink.toml``; the ``seq`` bench's
        cases with a dead bit.

@@ -120,9 +120,11 @@ corners). The whole of `.ci/run` took 1210 s on a clean clone on 8 cores with ev
 configurations side by side and the Python tests beside them (the receiver's rows 897 s, its four planted faults
 265 s), with the same figures as the release run.
 
-The self-test's 40-sample records (`runs/selftest_mismatch`) and its defect coverage (`runs/selftest_coverage`)
-were made before the quiet DAC, with the release's triode-switched units and the latches' threshold copy at
-11.5/2, and were not run again. The patch of the low load was re-based onto the present DAC and has not been run.
+`make selftest-coverage` was run again on the quiet DAC, with the patch of the low load re-based onto it: six of
+the seven defects are seen and a dead injector bit 0 is missed, as before (`runs/selftest_coverage`).
+`make selftest-mismatch` was run again too: 40 of 40 samples pass at each of fast_hot, ff 1.98 V 85 C high R and
+ss 1.62 V -40 C low R, with least margins of 18.5 mV (latch B, code 0, ff 1.98 V 85 C high R) and 16.3 mV (latch B,
+code 2, ss 1.62 V -40 C low R) (`runs/selftest_mismatch`).
 
 ## Pins
 
