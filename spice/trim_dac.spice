@@ -49,10 +49,10 @@ XO3 out ogate vdd vdd sky130_fd_pr__pfet_01v8 W=14 L=1 nf=2 AD=2.03 AS=4.06 PD=1
 XO4 out ogate vdd vdd sky130_fd_pr__pfet_01v8 W=14 L=1 nf=2 AD=2.03 AS=4.06 PD=14.58 PS=29.16
 
 * filter bypass
-* byp is high, and XB1 and XB2 short the filters, until a timer has run about 6 us with the bias present and
+* byp is high, and XB1 and XB2 short the filters, until a timer has run 8 to 12 us with the bias present and
 * the converter's current within its window. pbias copies about 0.2 uA into the diode XNS. XNP pulls nob down
 * with about 30 times that against the weak pull-up XPU1 to XPU4, so nob is high only while the bias is absent.
-* XPC1 and XPC2 copy the converter's current (about 0.4 uA) against 0.2 and 0.6 uA from XNS, so lf is high
+* XPC1 and XPC2 copy the converter's current (about 0.6 uA) against 0.3 and 1 uA from XNS, so lf is high
 * while the converter runs under about half its current (a supply dip, a reference that has not started or has
 * collapsed) and hf while it runs over about 1.6 times (a reference that overshoots as it restarts). Any of
 * the three empties the timer's capacitor through XND, XNL2 or XNH2. While all three are low, XPT charges it
