@@ -381,8 +381,10 @@ bypass go 7.9 to 11.9 us after the bias appears (``dac_start``, corners and cros
 less than 0.01 mV. Ramps of 50 to 200 us can let the bypass go while the reference still stands high at a low
 supply, and leave the level up to 11.6 mV off 4 us after the ramp and within 0.06 mV at 24 us
 (``runs/bypass_rearm``), hence the wait of 25 us. The bandgap was shown to start from supply ramps of 1 us,
-100 us and 1 ms (``startup``, ``ref_start``, ``runs/crossings``). Hold ``mon_en`` low. ``data`` stays low in the
-dark from the first clock edge. Release ``rst_n`` away from a rising clock edge.
+100 us and 1 ms (``startup``, ``ref_start``, ``runs/crossings``). Hold ``mon_en`` low. ``data`` is valid only
+after this wait. From a discharged start, with ``iref`` applied together with a supply ramp of 1 us, ``data``
+reads high in the dark for a time after the supply is up at fast_hot, while the reference comes down from its
+start-up overshoot with the DAC's filters bypassed. Release ``rst_n`` away from a rising clock edge.
 
 The bypass arms again whenever the bias current is absent, or the DAC's converter runs under about half or over
 about 1.6 times its current, as after a dip of the supply or a restart of the reference. The level is then
@@ -412,8 +414,9 @@ The tester measures the transimpedance through the injector. With the trim code 
 static pin, so it must be high before ``st`` rises and stay high until ``st`` falls. Raise ``st``: with
 ``mon_en`` high the sequencer holds injector code 4 (40 uA) from the third rising clock edge that sees ``st``,
 with latch B idle and no result. Read ``mon`` again (V4), then lower ``st`` and ``mon_en``. The transimpedance is
-(V4 - V0)/40 uA, and the part meets the 68 dBOhm limit (2.51 kOhm) if it reads 2.64 kOhm or more, which allows
-for the injector's 5% accuracy against the photodiode. Good parts read 3.68, 3.97 and 3.28 kOhm at tt, slow_cold
+(V4 - V0)/40 uA, and the part meets the 68 dBOhm limit (2.51 kOhm) if it reads 2.72 kOhm or more, which allows
+three sigma for the mismatch of the injector's units against the photodiode (sigma 2.7% over 40 samples at
+ss 1.62 V -40 C low R, design notes, Self-test window). Good parts read 3.68, 3.97 and 3.28 kOhm at tt, slow_cold
 and fast_hot, and 2.93 to 4.47 kOhm over the crossings (``inject``, ``runs/crossings``). A meter of only 10 MOhm
 reads the step up to 16% low at 1.62 V and -40 C, where the switch runs in weak inversion above about 1 V.
 

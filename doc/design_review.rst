@@ -8,6 +8,7 @@ The release's plan of the absolute dark level, the unary trim and the monitor sw
 way (TR rows). A case met while the self-test's sequence and its tester step were built is an ST row. The
 quiet steered DAC's plan (its gate filters and their bypass, the steering pair and the decoder's place) was read
 and run by a reviewer with no part in it (QR rows), and a case met while it was built is a QD row.
+A statement of the datasheet or README found wider than the receiver is a DC row.
 Each row is a case that broke the design, with the fix that the design carries, or the reason for none, and the
 row or run that covers it. Figures of the RV and CR rows come from ``signoff sim`` runs with rgc_input and
 mirror_stage extracted (capacitance only) unless another run is named.
@@ -489,3 +490,9 @@ mirror_stage extracted (capacitance only) unless another run is named.
        after a code step). Dump gates driven to ``vcas`` instead of vss would hold the off drains where the on
        drains sit, and are left for the drawn DAC with QR4.
      - ``runs/trim_settle`` (20 us at each code; its own limit of 1 us for the step up is missed).
+   * - DC1
+     - The 2.64 kOhm screen allowed no injector mismatch (sigma 2.7%); ``data`` was said low in the dark from
+       the first clock edge, which fast_hot misses from a discharged start.
+     - medium
+     - Screen at 2.72 kOhm; power-up statement narrowed.
+     - Datasheet, README.

@@ -89,7 +89,7 @@ this run include the netlists that Magic extracted.
 | PRBS7 errors, trimmed at 1.8 V, supply at 1.62 V and 1.98 V | 0 | 0 and 0 | | | met |
 | self-test, trimmed at 1.8 V, supply at 1.62 V and 1.98 V | passes | passes at both | | | met |
 | start-up, distance from the trimmed operating point 3 us after the supply ramp (mV) | at most 2 | 0.18 | 0.39 | 0.18 | met |
-| start-up, `data` in the dark | stays low | low | low | low | met |
+| start-up, `data` in the dark over the 20 clock cycles before the check | stays low | low | low | low | met |
 | model bandwidth against the extracted core (%) | within 10 | -1.3 | -1.7 | -0.6 | met |
 | trim decoder outputs off their rail, 16 codes, routed netlist and RTL | 0 | 0 | | | met |
 | sequencer bench failures (125 checks, 13 cases) | 0 | 0 | | | met |
@@ -149,8 +149,8 @@ does the same (`benches/trim_search.inc`). The dark level then follows 0.30 of a
 code, so vthm and vthh must follow 0.30 of the same change (for example from a divider between the supply and a
 reference). The photodiode must be dark during self-test. The tester screens the 68 dBOhm limit itself: with
 `mon_en` high, `st` holds injector code 4, and two readings of `mon` with a DC meter of 1 GOhm or more, at `st` low
-and high, give the transimpedance as their difference over 40 uA (pass at 2.64 kOhm or more, the limit plus the
-injector's 5%).
+and high, give the transimpedance as their difference over 40 uA (pass at 2.72 kOhm or more, the limit plus three
+sigma of the injector's mismatch, 2.7%).
 
 ## Self-test
 
