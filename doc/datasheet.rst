@@ -415,8 +415,8 @@ static pin, so it must be high before ``st`` rises and stay high until ``st`` fa
 ``mon_en`` high the sequencer holds injector code 4 (40 uA) from the third rising clock edge that sees ``st``,
 with latch B idle and no result. Read ``mon`` again (V4), then lower ``st`` and ``mon_en``. The transimpedance is
 (V4 - V0)/40 uA, and the part meets the 68 dBOhm limit (2.51 kOhm) if it reads 2.72 kOhm or more, which allows
-three sigma for the mismatch of the injector's units against the photodiode (sigma 2.7% over 40 samples at
-ss 1.62 V -40 C low R, design notes, Self-test window). Good parts read 3.68, 3.97 and 3.28 kOhm at tt, slow_cold
+three sigma for the mismatch of the injector's units against the photodiode (sigma 2.7%, ``inject`` over
+40 samples at ss 1.62 V -40 C low R). Good parts read 3.68, 3.97 and 3.28 kOhm at tt, slow_cold
 and fast_hot, and 2.93 to 4.47 kOhm over the crossings (``inject``, ``runs/crossings``). A meter of only 10 MOhm
 reads the step up to 16% low at 1.62 V and -40 C, where the switch runs in weak inversion above about 1 V.
 

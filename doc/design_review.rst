@@ -491,8 +491,8 @@ mirror_stage extracted (capacitance only) unless another run is named.
        drains sit, and are left for the drawn DAC with QR4.
      - ``runs/trim_settle`` (20 us at each code; its own limit of 1 us for the step up is missed).
    * - DC1
-     - The 2.64 kOhm screen allowed no injector mismatch (sigma 2.7%); ``data`` was said low in the dark from
-       the first clock edge, which fast_hot misses from a discharged start.
+     - The 2.64 kOhm screen ignored injector mismatch (sigma 2.7%); ``data``, said low from the first clock
+       edge, reads high at fast_hot after a discharged start.
      - medium
-     - Screen at 2.72 kOhm; power-up statement narrowed.
-     - Datasheet, README.
+     - 2.72 kOhm screen; power-up text narrowed.
+     - ``inject`` over 40 samples; discharged start not run.

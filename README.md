@@ -150,7 +150,7 @@ code, so vthm and vthh must follow 0.30 of the same change (for example from a d
 reference). The photodiode must be dark during self-test. The tester screens the 68 dBOhm limit itself: with
 `mon_en` high, `st` holds injector code 4, and two readings of `mon` with a DC meter of 1 GOhm or more, at `st` low
 and high, give the transimpedance as their difference over 40 uA (pass at 2.72 kOhm or more, the limit plus three
-sigma of the injector's mismatch, 2.7%).
+times the injector's mismatch sigma of 2.7%).
 
 ## Self-test
 
